@@ -1,0 +1,40 @@
+SHELL := /bin/bash
+KIT := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
+BUILD := build
+
+.PHONY: all cosim demo test thresholds clean
+
+all: cosim
+
+# LOGIC FOR D_COSIM
+cosim: $(BUILD)/ctrl/kakvec_ctrl_cosim.vvp
+
+$(BUILD)/ctrl/kakvec_ctrl_cosim.vvp: rtl/kakvec_ctrl.sv rtl/kakvec_ctrl_cosim.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -o $@ -s kakvec_ctrl_cosim rtl/kakvec_ctrl_cosim.sv rtl/kakvec_ctrl.sv
+
+# MAIN JOB
+demo: cosim
+	signoff sim signoff/kakvec.toml top_78k --corner tt | grep -E '^(i_|q_|mag|phase|points)'
+
+# TESTS
+test: cosim
+	tclsh trim/tests/all.tcl
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || exit 1; \
+	done
+
+# DEVICE THRESHOLDS
+thresholds:
+	mkdir -p $(BUILD)/thresholds
+	for corner in "tt 27 1.8" "ss -20 1.62" "ff 85 1.98"; do \
+	  set -- $$corner; \
+	  { echo "* thresholds at $$1"; echo ".lib $(KIT) $$1"; echo ".temp $$2"; echo ".param vdd=$$3"; \
+	    sed 1d benches/thresholds.sp; } > $(BUILD)/thresholds/$$1.sp; \
+	  echo "== $$1 $$2 C $$3 V"; \
+	  ngspice -b $(BUILD)/thresholds/$$1.sp 2>&1 | grep '\[vth\]'; \
+	done
+
+clean:
+	rm -rf $(BUILD)

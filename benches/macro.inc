@@ -1,0 +1,18 @@
+* Kakvec macro with its bench current, source impedance and loads
+
+.param vcm=0.9
+
+* BIAS
+iibias vdda ibias 5u
+
+* SOURCE IMPEDANCE
+rsp sp inp 1k
+rsn sn inn 1k
+
+* LOADS
+clp outp 0 1p
+cln outn 0 1p
+
+* MACRO
+xamp vdda 0 inp inn outp outn ibias ck ckin gsel1 gsel12 gsel20 gsel40
++ tsel0 tsel1 tsel2 tsel3 tsel4 tsel5 tsel6 tsel7 tsel8 tsel9 tsel10 tsel11 tsel12 tsel13 tsel14 tsel15 tsel16 tsel17 tsel18 tsel19 tsel20 tsel21 tsel22 tsel23 tsel24 tsel25 tsel26 tsel27 tsel28 tsel29 tsel30 tsel31 kakvec_amp

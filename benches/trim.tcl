@@ -1,0 +1,141 @@
+#!/usr/bin/env tclsh
+# Trim search for one corner and sample, run by signoff with the corner's header and the cells' netlist.
+
+source [file join [file dirname [file normalize [info script]]] .. trim trim.tcl]
+
+set root [pwd]
+set folder $env(SIGNOFF_DIR)
+set input 0.015                ;# differential input for each reading
+
+# DECK TEXT
+proc read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# The same netlist in every deck, so a mismatch sample draws the same devices each time
+proc deck {title header body} {
+    global root env
+    return "* $title\n$header\n.include \"$env(SIGNOFF_NETLIST)\"\n.include \"$root/benches/macro.inc\"\n.include \"$root/benches/selects.inc\"\n.include \"$root/ip/kakvec_amp.spice\"\n$body\n.end\n"
+}
+
+proc run {name text} {
+    global folder
+    set path [file join $folder $name.sp]
+    write_text $path $text
+    if {[catch {exec ngspice -b $path 2>@1} log]} {
+        write_text [file join $folder $name.log] $log
+        error "trim: ngspice failed on $name"
+    }
+    write_text [file join $folder $name.log] $log
+    set values {}
+    foreach line [split $log \n] {
+        if {[regexp {^\s*(\w+)\s*=\s*(\S+)} $line -> key value]} {
+            dict set values [string tolower $key] $value
+        }
+    }
+    return $values
+}
+
+proc value {values key} {
+    if {![dict exists $values $key]} {
+        error "trim: no $key in the simulation's output"
+    }
+    return [dict get $values $key]
+}
+
+# CHOPPED READINGS
+# One whole chop period is averaged after the first half period.
+set stimulus {
+vdda vdda 0 {vdd}
+vsp sp 0 {vcm}
+vsn sn 0 {vcm}
+vck ck 0 pulse(0 {vdd} 0 2n 2n {25u-2n} 50u)
+vckin ckin 0 pulse(0 {vdd} 0 2n 2n {25u-2n} 50u)
+}
+
+# Sources are altered rather than parameters, so the mismatch sample stays put
+proc setting {code vin supply} {
+    set text ""
+    for {set one 0} {$one <= $::kakvec::trim::last_code} {incr one} {
+        append text "alter vt$one dc=[expr {$one == $code ? $supply : 0}]\n"
+    }
+    append text "alter vsp dc=[expr {0.9 + $vin / 2.0}]\nalter vsn dc=[expr {0.9 - $vin / 2.0}]\n"
+    return $text
+}
+
+proc chopped_control {codes supply} {
+    global input
+    set text ".control\nset num_threads=1\n"
+    foreach code $codes {
+        foreach sign {plus minus} vin [list $input -$input] {
+            append text "[setting $code $vin $supply]tran 20n 75u\n"
+            append text "meas tran v_${sign}_$code avg v(outp,outn) from=25u to=75u\n"
+            append text "let points_${sign}_$code = length(time)\nprint points_${sign}_$code\n"
+        }
+    }
+    return "$text.endc"
+}
+
+set header [read_text $env(SIGNOFF_HEADER)]
+regsub -all -line {^\.temp .*$} $header ".temp 27" header_trim
+regsub -all -line {^\.param vdd=.*$} $header_trim ".param vdd=1.8" header_trim
+
+# CODE AT 27 C AND 1.8 V
+set default $::kakvec::trim::default_code
+set values [run trim_point [deck "trim point" $header_trim "$stimulus\n[chopped_control $default 1.8]"]]
+set measured [::kakvec::trim::gain $input [value $values v_plus_$default] -$input [value $values v_minus_$default]]
+set code [::kakvec::trim::pick $measured]
+puts "trim_gain = $measured"
+puts "code = $code"
+
+# GAIN AT THE ROW'S CONDITIONS
+set codes [lsort -unique -integer [list $code $default]]
+set values [run trim_check [deck "trim check" $header "$stimulus\n[chopped_control $codes $env(SIGNOFF_VDD)]"]]
+foreach one $codes {
+    set gain($one) [::kakvec::trim::gain $input [value $values v_plus_$one] -$input [value $values v_minus_$one]]
+    puts "points_$one = [value $values points_plus_$one]"
+}
+set target $::kakvec::trim::target
+puts [format "gain_err_pct = %.5f" [expr {($gain($code) / $target - 1.0) * 100.0}]]
+puts [format "untrimmed_err_pct = %.5f" [expr {($gain($default) / $target - 1.0) * 100.0}]]
+
+# STEPS TO THE NEIGHBOURS, UNCHOPPED
+set neighbours {}
+foreach one [list [expr {$code - 1}] $code [expr {$code + 1}]] {
+    if {$one >= 0 && $one <= $::kakvec::trim::last_code} {
+        lappend neighbours $one
+    }
+}
+set static {
+vdda vdda 0 {vdd}
+vsp sp 0 {vcm}
+vsn sn 0 {vcm}
+vck ck 0 {vdd}
+vckin ckin 0 {vdd}
+}
+set control ".control\nset num_threads=1\n"
+foreach one $neighbours {
+    foreach sign {plus minus} vin [list $input -$input] {
+        append control "[setting $one $vin $env(SIGNOFF_VDD)]op\nlet s_${sign}_$one = v(outp)-v(outn)\nprint s_${sign}_$one\n"
+    }
+}
+append control ".endc"
+set values [run trim_steps [deck "trim steps" $header "$static\n$control"]]
+foreach one $neighbours {
+    set static_gain($one) [::kakvec::trim::gain $input [value $values s_plus_$one] -$input [value $values s_minus_$one]]
+}
+if {[info exists static_gain([expr {$code - 1}])]} {
+    puts [format "step_down_pct = %.5f" [expr {($static_gain($code) / $static_gain([expr {$code - 1}]) - 1.0) * 100.0}]]
+}
+if {[info exists static_gain([expr {$code + 1}])]} {
+    puts [format "step_up_pct = %.5f" [expr {($static_gain([expr {$code + 1}]) / $static_gain($code) - 1.0) * 100.0}]]
+}

@@ -1,0 +1,127 @@
+Kakvec design review
+====================
+
+The plan was reviewed before design work started, by readers who had no part in
+it and who worked concrete cases through it by hand. A second reading of the plan
+and the specification added the last two rows. Every fix below is in the design.
+The last column names the bench, run or test that covers the case; those marked
+*to come* are on the pending list in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - tt, gain 40, inputs at 0.9 V, power-up. With Y on the OTA's non-inverting
+       input and M1 inverting gate to X, the CCII loop is positive and X latches at
+       a rail.
+     - high
+     - Y goes to the OTA's inverting input and the R1 sense tap to its
+       non-inverting input.
+     - ``ccii_loop`` prints the DC sign of the loop gain beside the phase margin;
+       ``function_typical`` at tt
+   * - 2
+     - ss_cold. An nfet_01v8 pair in A_N has a threshold near 0.74 V with body
+       effect while a strongly inverted pfet_01v8_lvt M22 needs about 1.0 V of
+       Vgs, so the booster output cannot reach the M22 gate and M2 falls into
+       triode.
+     - high
+     - Simple pairs kept. The input device's threshold must exceed abs(Vgs(M22))
+       by 50 mV, met by device choice or a level shift, with M22 and M44 in weak
+       inversion and their wells tied to their sources. Thresholds measured per
+       flavour before sizing (design notes).
+     - ``booster_loop`` prints each booster input device's saturation margin at
+       every corner; top benches at ss_cold
+   * - 3
+     - ss_cold. A pfet_01v8 M1 puts its gate near 0.27 V, below the folded
+       cascode's output floor, so the OTA gain collapses and the trimmed gain
+       drifts by about 1 %. The lvt input pairs also lose their overlap.
+     - high
+     - M1 and M2 as pfet_01v8_lvt with the area for a 0.4 % copy sigma, OTA output
+       reaching the M1 gate with 100 mV spare, OTA gain of 80 dB or more at every
+       corner, pairs overlapping by 100 mV at ss_cold.
+     - ``ccii_loop`` prints the OTA DC gain and output margin; ``cm_sweep`` at
+       ss_cold; ``gain_trimmed``
+   * - 4
+     - Any corner, a common-mode disturbance. The boosted output node and a
+       high-impedance vcmfb node give two low poles, so the CMFB loop has almost
+       no phase margin.
+     - high
+     - The CMFB amplifier drives a diode-connected nfet that mirrors into a
+       quarter of M4, so vcmfb is low impedance and the output capacitance is the
+       one dominant pole.
+     - ``cmfb_loop``; ``startup``
+   * - 5
+     - ss_cold, trim code 16. Trim pass gates in series with R2 give a 0.6 % step
+       from code 15 to 16 and drift from the trim point, and wide switches leak at
+       ff_hot.
+     - high
+     - outp and outn are taken from R2 taps through sense switches that carry
+       only the load current. All resistors come from one unit geometry.
+     - ``trim`` prints the steps from the chosen code to both neighbours;
+       ``gain_trimmed``
+   * - 6
+     - Every sample, trimmed at 27 C and checked at -20 C and 85 C. The error
+       shares added to 0.32 % against 0.3 %, and one temperature end adds to the
+       quantisation.
+     - medium
+     - Steps within 0.23 to 0.27 %, shares of 0.135, 0.08, 0.05 and 0.02 %.
+     - ``gain_trimmed`` with the untrimmed error printed beside it
+   * - 7
+     - tt, gain 40. With a 12 uA OTA, f0 is near 1.5 MHz and fz lies above it; the
+       chop-edge loss 4 f_chop (tau0 - tauz) moves with temperature and across the
+       common-mode range.
+     - high
+     - No f0 = fz target at gain 40; f0 of 4 MHz or more with fz at or above it;
+       OTA pairs biased from a constant-gm reference, gm within 20 % across the
+       input range, 2 x 25 uA for the OTAs.
+     - ``gain_trimmed``; ``cm_sweep``; ``ccii_loop`` prints f0, fz and
+       tau0 - tauz
+   * - 8
+     - top_78k with a 30 degree test phase. With ck_q lagging, atan2(Q, I) reads
+       -30 degrees, and an undefined phase reference hides a clock period of
+       latency.
+     - medium
+     - ck_q leads ck_i by 90 degrees; the phase is the input's at the clk edge on
+       which ck_i rises; later delay counts as error; benches use 30 degrees.
+     - ``top_78k`` and ``top_250k`` phase figures; the logic bench (*to come*)
+   * - 9
+     - Lock-in sweep, div changed from 32 to 10 at count 100. An equality compare
+       runs the counter to 511 and freezes S1 to S4 for 41 us; div = 0 stops
+       chopping.
+     - medium
+     - div, quad and chop are taken at the counter's wrap with a compare of
+       count >= 4k - 1, and k below 2 acts as 2.
+     - logic bench cases for div changed mid-run, div 0 and 1, reset mid-run
+       (*to come*)
+   * - 10
+     - CI on a 2-core machine. About 67,000 time points for top_78k and two to
+       three CPU-hours in all approach the CI time limit.
+     - medium
+     - The whole signoff run stays under 90 CPU-minutes, no transient over
+       60,000 time points, block benches drive ck directly.
+     - every transient bench prints its time points; the CI log prints the run's
+       wall time
+   * - 11
+     - Lock-in benches demodulate inside the amplifier, so the required 20 kHz
+       chopped operation with a digital lock-in on the output never reaches the
+       lock-in rows, and the output pole (half of R2 with 1 pF and strays) drops
+       out of every figure.
+     - medium
+     - See the design notes, section "Lock-in measurement".
+     - ``top_78k``, ``top_250k``, ``top_1m25``
+   * - 12
+     - No pin shows the phase of ck. After reset or a change of div the new period
+       starts at a wrap that the user cannot see, worth up to 22.5 degrees at
+       78.125 kHz.
+     - medium
+     - A registered output ``sync`` is high for the clk cycle in which ck_i rises,
+       and t = 0 is defined by it. While rst_n is low the held settings follow
+       the pins, so the first period after reset already has the pins' k. The top
+       benches take their phase reference from ``sync`` alone.
+     - top benches; the logic bench (*to come*)
