@@ -19,17 +19,25 @@ vck ck 0 pulse(0 {vdd} 0 2n 2n {25u-2n} 50u)
 vckin ckin 0 pulse(0 {vdd} 0 2n 2n {25u-2n} 50u)
 
 .tran 20n 375u
-.meas tran v0 avg v(outp,outn) from=25u to=75u
-.meas tran v1 avg v(outp,outn) from=100u to=150u
-.meas tran v2 avg v(outp,outn) from=175u to=225u
-.meas tran v3 avg v(outp,outn) from=250u to=300u
-.meas tran v4 avg v(outp,outn) from=325u to=375u
-.meas tran change_pct param='(max(max(max(v0,v1),max(v2,v3)),v4) - min(min(min(v0,v1),min(v2,v3)),v4)) / abs(v2) * 100'
 
 .control
 set num_threads=1
+save v(outp) v(outn) i(vdda)
 run
+let vd = v(outp) - v(outn)
+meas tran v0 avg vd from=25u to=75u
+meas tran v1 avg vd from=100u to=150u
+meas tran v2 avg vd from=175u to=225u
+meas tran v3 avg vd from=250u to=300u
+meas tran v4 avg vd from=325u to=375u
+let levels = vector(5)
+let levels[0] = v0
+let levels[1] = v1
+let levels[2] = v2
+let levels[3] = v3
+let levels[4] = v4
+let change_pct = (vecmax(levels) - vecmin(levels))/abs(v2)*100
 let points = length(time)
-print points
+print change_pct points
 .endc
 .end

@@ -1,6 +1,6 @@
 * kakvec_ctrl through d_cosim, with the bench clock, its pins and the bridges into the macro
 
-.param div=32 chop=0 gainbits=3 code=16 trst=2u tquad=1 tclk=100n
+.param div=32 chop=0 gainbits=3 code=16 trst=10u tquad=1 tclk=100n
 .csparam tclk={tclk}
 
 * CLOCK

@@ -15,13 +15,15 @@ vck ck 0 pulse(0 {vdd} 24u 2n 2n {25u-2n} 50u)
 vckin ckin 0 pulse(0 {vdd} 24u 2n 2n {25u-2n} 50u)
 
 .tran 20n 124u
-.meas tran vout avg v(outp,outn) from=24u to=124u
-.meas tran vos_uv param='vout/gain*1e6'
 
 .control
 set num_threads=1
+save v(outp) v(outn) i(vdda)
 run
+let vd = v(outp) - v(outn)
+meas tran vout avg vd from=24u to=124u
 let points = length(time)
-print points
+let vos_uv = vout/40*1e6
+print vos_uv points
 .endc
 .end

@@ -15,13 +15,15 @@ vck ck 0 pulse(0 {vdd} 24u 2n 2n {25u-2n} 50u)
 vckin ckin 0 pulse(0 {vdd} 24u 2n 2n {25u-2n} 50u)
 
 .tran 20n 74u
-.meas tran idd avg i(vdda) from=24u to=74u
-.meas tran idd_ua param='-idd*1e6'
 
 .control
 set num_threads=1
+save v(outp) v(outn) i(vdda)
 run
+let vd = v(outp) - v(outn)
+meas tran idd avg i(vdda) from=24u to=74u
 let points = length(time)
-print points
+let idd_ua = -idd*1e6
+print idd_ua points
 .endc
 .end

@@ -1,44 +1,59 @@
 .subckt kakvec_ota vdda vssa inm inp out ib
 
 * BIAS MIRROR
-Xmpb ib ib vdda vdda sky130_fd_pr__pfet_01v8 w=48 l=8 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ ib diode, 5 uA
-Xmpt sp ib vdda vdda sky130_fd_pr__pfet_01v8 w=72 l=8 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ p tail
-Xmps1 tl ib vdda vdda sky130_fd_pr__pfet_01v8 w=48 l=8 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ fold source
-Xmps2 tr ib vdda vdda sky130_fd_pr__pfet_01v8 w=48 l=8 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ fold source
+Xmpb ib ib vdda vdda sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ wide for low vdsat at ff_hot
+Xmpt sp ib vdda vdda sky130_fd_pr__pfet_01v8 w=96 l=4 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ 7.5 uA tail
+Xmps1 tl ib vdda vdda sky130_fd_pr__pfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 6.25 uA keeps 2.5 uA in the cascode with the n pair on
+Xmps2 tr ib vdda vdda sky130_fd_pr__pfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * CASCODE BIAS
-Xmpbn vcn ib vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
-Xmnbn vcn vcn vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long diode sets mirror vds
-Xmnbp vcp vcn vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xmpbp vcp vcp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ long diode sets source vds
+Xmpbn vbn ib vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xmnbn vbn vbn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmnbp vcp vbn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The replica cascode sits one IR drop below vdda, so the fold sources get
+* about 0.2 V at every corner and the rest of the headroom goes to the cascode.
+Xrcp vdda rcp vssa sky130_fd_pr__res_high_po w=0.35 l=335
+Xmpbp vcp vcp rcp vdda sky130_fd_pr__pfet_01v8 w=3.5 l=1.5 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ cascode density at 0.6 uA
 
 * SWITCH REFERENCE
-Xr1 vdda rt1 vssa sky130_fd_pr__res_high_po w=0.35 l=160
-Xr2 rt1 rt2 vssa sky130_fd_pr__res_high_po w=0.35 l=160
-Xr3 rt2 rt3 vssa sky130_fd_pr__res_high_po w=0.35 l=160
-Xr4 rt3 vref vssa sky130_fd_pr__res_high_po w=0.35 l=160
-Xr5 vref rb1 vssa sky130_fd_pr__res_high_po w=0.35 l=160
-Xr6 rb1 rb2 vssa sky130_fd_pr__res_high_po w=0.35 l=160
-Xr7 rb2 rb3 vssa sky130_fd_pr__res_high_po w=0.35 l=160
-Xr8 rb3 vssa vssa sky130_fd_pr__res_high_po w=0.35 l=160
+Xr1 vdda rt1 vssa sky130_fd_pr__res_high_po w=0.35 l=320 $ 2.4 MOhm divider
+Xr2 rt1 rt2 vssa sky130_fd_pr__res_high_po w=0.35 l=320
+Xr3 rt2 rt3 vssa sky130_fd_pr__res_high_po w=0.35 l=320
+Xr4 rt3 vref vssa sky130_fd_pr__res_high_po w=0.35 l=320
+Xr5 vref rb1 vssa sky130_fd_pr__res_high_po w=0.35 l=320
+Xr6 rb1 rb2 vssa sky130_fd_pr__res_high_po w=0.35 l=320
+Xr7 rb2 rb3 vssa sky130_fd_pr__res_high_po w=0.35 l=320
+Xr8 rb3 vssa vssa sky130_fd_pr__res_high_po w=0.35 l=320
 
 * INPUT PAIRS
-Xmp1 fl inp sp sp sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
+Xmp1 fl inp sp sp sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ weak inversion, well tied to source
 Xmp2 fr inm sp sp sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
 Xmn1 tl inp sn vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 Xmn2 tr inm sn vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * CURRENT SWITCH
-Xmsw nsw vref sp sp sky130_fd_pr__pfet_01v8_lvt w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ steers the p tail to the n pair
+* Above vref the tail current moves to the n pair, so gm stays near the
+* weak-inversion value of one pair across the input range.
+Xmsw nsw vref sp sp sky130_fd_pr__pfet_01v8_lvt w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ twice a pair device for a split at vref
 Xmnsw nsw nsw vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xmnt sn nsw vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xmnt sn nsw vssa vssa sky130_fd_pr__nfet_01v8 w=4.32 l=2 ad=1.2528 as=1.2528 pd=9.22 ps=9.22 $ 0.72 ratio matches n pair gm to p pair gm
 
 * FOLDED CASCODE
-Xmpc1 dl vcp tl vdda sky130_fd_pr__pfet_01v8_lvt w=48 l=3 ad=13.92 as=13.92 pd=96.58 ps=96.58
-Xmpc2 out vcp tr vdda sky130_fd_pr__pfet_01v8_lvt w=48 l=3 ad=13.92 as=13.92 pd=96.58 ps=96.58
-Xmnc1 dl vcn fl vssa sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-Xmnc2 out vcn fr vssa sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-Xmm1 fl dl vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xmm2 fr dl vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xmpc1 dl vcp tl vdda sky130_fd_pr__pfet_01v8 w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+Xmpc2 out vcp tr vdda sky130_fd_pr__pfet_01v8 w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+Xmnc1 dl gl fl vssa sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xmnc2 out gr fr vssa sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xmm1 fl dl sl vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt for lower flicker
+Xmm2 fr dl sr vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xrsl sl vssa vssa sky130_fd_pr__res_high_po w=0.35 l=18 $ about 18 kOhm degeneration
+Xrsr sr vssa vssa sky130_fd_pr__res_high_po w=0.35 l=18
+
+* CASCODE BOOSTERS
+* Each booster holds its fold node at its own vgs, which is lowest where the
+* output sits highest (ff_hot) and highest where the output sits lowest (ss_cold).
+Xmbl gl fl vssa vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xmbr gr fr vssa vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xmpbl gl ib vdda vdda sky130_fd_pr__pfet_01v8 w=6.4 l=4 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ 0.5 uA
+Xmpbr gr ib vdda vdda sky130_fd_pr__pfet_01v8 w=6.4 l=4 ad=1.856 as=1.856 pd=13.38 ps=13.38
 
 .ends kakvec_ota
