@@ -7,11 +7,19 @@ BUILD := build
 all: cosim
 
 # LOGIC FOR D_COSIM
-cosim: $(BUILD)/ctrl/kakvec_ctrl_cosim.vvp
+# Icarus serves the logic's own bench, Verilator the whole-macro transients.
+cosim: $(BUILD)/ctrl/kakvec_ctrl_cosim.vvp $(BUILD)/ctrl/kakvec_ctrl_cosim.so
 
 $(BUILD)/ctrl/kakvec_ctrl_cosim.vvp: rtl/kakvec_ctrl.sv rtl/kakvec_ctrl_cosim.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s kakvec_ctrl_cosim rtl/kakvec_ctrl_cosim.sv rtl/kakvec_ctrl.sv
+
+# vlnggen names its output after the last .v file, so a .sv source leaves a bare ".so".
+$(BUILD)/ctrl/kakvec_ctrl_cosim.so: rtl/kakvec_ctrl.sv rtl/kakvec_ctrl_cosim.sv
+	rm -rf $(BUILD)/ctrl/verilator
+	mkdir -p $(BUILD)/ctrl/verilator
+	cd $(BUILD)/ctrl/verilator && ngspice vlnggen $(CURDIR)/rtl/kakvec_ctrl_cosim.sv $(CURDIR)/rtl/kakvec_ctrl.sv
+	mv $(BUILD)/ctrl/verilator/.so $@
 
 # MAIN JOB
 demo: cosim

@@ -18,7 +18,7 @@ vsn cmn sn 5m
 vck ck 0 pulse(0 {vdd} 0 2n 2n {25u-2n} 50u)
 vckin ckin 0 pulse(0 {vdd} 0 2n 2n {25u-2n} 50u)
 
-.tran 20n 375u
+.tran 200n 375u
 
 .control
 set num_threads=1

@@ -16,15 +16,21 @@ vckin ckin 0 pulse(0 {vdd} 24u 2n 2n {25u-2n} 50u)
 
 .control
 set num_threads=1
+save v(outp) v(outn)
 option temp=-20
-tran 20n 124u
-meas tran vcold avg v(outp,outn) from=24u to=124u
-let points_cold = length(time)
+tran 200n 124u
+let vd = v(outp) - v(outn)
+meas tran vcold avg vd from=24u to=124u
+set cold = "$&vcold"
+let n_cold = length(time)
+set points_cold = "$&n_cold"
 option temp=85
-tran 20n 124u
-meas tran vhot avg v(outp,outn) from=24u to=124u
+tran 200n 124u
+let vd = v(outp) - v(outn)
+meas tran vhot avg vd from=24u to=124u
 let points_hot = length(time)
-let tc_uv_per_c = (vhot - vcold)/40/105*1e6
+let tc_uv_per_c = (vhot - $cold)/40/105*1e6
+let points_cold = $points_cold
 print points_cold points_hot tc_uv_per_c
 .endc
 .end

@@ -6,7 +6,7 @@
 .param ti={tref+nsettle*tper} tquad={tref+(nsettle+nwin)*tper+tclk}
 .param tqw={tref+(nsettle+nwin+2)*tper} tstop={tref+(nsettle+2*nwin+2)*tper}
 .csparam tclk={tclk} tper={tper} fsig={fsig} tref={tref} ti={ti} tqw={tqw} nwin={nwin}
-.csparam nsettle={nsettle} phase={phase} amp={amp} tstep={tper/100}
+.csparam nsettle={nsettle} phase={phase} amp={amp} tstep={tper/50}
 
 * SUPPLY FROM POWER-UP
 vdda vdda 0 pwl(0 0 {tramp} {vdd})
@@ -16,7 +16,7 @@ vdda vdda 0 pwl(0 0 {tramp} {vdd})
 vsp sp 0 sin({vcm} {amp/2} {fsig} 0 0 {phase-360*fsig*tref})
 vsn sn 0 sin({vcm} {-amp/2} {fsig} 0 0 {phase-360*fsig*tref})
 
-.tran {tper/100} {tstop}
+.tran {tper/50} {tstop}
 
 .control
 set num_threads=1

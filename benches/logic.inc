@@ -35,15 +35,16 @@ apins [rst_n_pin div6_pin div5_pin div4_pin div3_pin div2_pin div1_pin div0_pin 
 .model pin_in adc_bridge in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=1e-12 fall_delay=1e-12
 
 * LOGIC
-* The delay stands for the clk-to-q of the output registers. The Icarus shim
-* holds at most 32 bits a port, so the outputs come in two vectors.
+* The Verilator build of the wrapper. Icarus through d_cosim reports a time reversal, which voids
+* the run, whenever ngspice rejects an analog step after the logic has advanced.
+* The delay stands for the clk-to-q of the output registers.
 actrl [clk rst_n div6 div5 div4 div3 div2 div1 div0 chop quad gain1 gain0 trim4 trim3 trim2 trim1 trim0]
 + [ck_q ckin_q sync_q gsel3_q gsel2_q gsel1_q gsel0_q
 + tsel31_q tsel30_q tsel29_q tsel28_q tsel27_q tsel26_q tsel25_q tsel24_q
 + tsel23_q tsel22_q tsel21_q tsel20_q tsel19_q tsel18_q tsel17_q tsel16_q
 + tsel15_q tsel14_q tsel13_q tsel12_q tsel11_q tsel10_q tsel9_q tsel8_q
 + tsel7_q tsel6_q tsel5_q tsel4_q tsel3_q tsel2_q tsel1_q tsel0_q] ctrl
-.model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl/kakvec_ctrl_cosim.vvp"] delay=0.4n
+.model ctrl d_cosim simulation="$ROOT/build/ctrl/kakvec_ctrl_cosim.so" delay=0.4n
 
 * OUTPUT BRIDGES
 aout [ck_q ckin_q sync_q gsel3_q gsel2_q gsel1_q gsel0_q

@@ -13,38 +13,47 @@ vdda vdda 0 pwl(0 0 {tramp} {vdd})
 vsp sp 0 {vcm+5m}
 vsn sn 0 {vcm-5m}
 
-* SMOOTHING
-* A 2 us filter in the bench takes the chop-edge glitches out of the settling test.
-bdiff diff 0 v=v(outp,outn)
-rf diff smooth 2k
-cf smooth 0 1n
-bcm cmo 0 v=(v(outp)+v(outn))/2
-rfc cmo cmsmooth 2k
-cfc cmsmooth 0 1n
-
 .tran 50n {tstop}
 
 .control
 set num_threads=1
-save v(smooth) v(cmsmooth) v(outp) v(outn)
+save v(outp) v(outn)
 run
 let points = length(time)
-let last = length(time) - 1
-let final = v(smooth)[last]
-let final_cm = v(cmsmooth)[last]
-let outside = abs(v(smooth) - final) - 0.01*abs(final)
-let outside_cm = abs(v(cmsmooth) - final_cm) - 0.02
-let t_diff = -1
-let t_cm = -1
-meas tran t_diff when outside=0 cross=last
-meas tran t_cm when outside_cm=0 cross=last
-let settled = t_diff
-if t_cm > settled
-  let settled = t_cm
+print points
+
+* CHOP-PERIOD AVERAGES
+* The average over one whole chop period, for every start time, takes out the
+* chop-edge transients that repeat in steady state.
+linearize v(outp) v(outn)
+let vd = v(outp) - v(outn)
+let vc = (v(outp) + v(outn))/2
+let step = time[1] - time[0]
+let span = floor(50e-6/step + 0.5)
+let last = length(vd) - 1
+let area = integ(vd)
+let window = (area[span, last] - area[0, last - span])/(span*step)
+let starts = time[0, last - span]
+let final = window[length(window) - 1]
+let final_cm = vc[last]
+
+* LAST START OUTSIDE THE BANDS
+let index = length(window) - 1
+let settled = -1
+while index >= 0
+  if abs(window[index] - final) > 0.01*abs(final)
+    let settled = starts[index]
+    break
+  end
+  if abs(vc[index] - final_cm) > 0.02
+    let settled = starts[index]
+    break
+  end
+  let index = index - 1
 end
 let settle_us = (settled - tramp)*1e6
 let final_mv = final*1e3
 let final_cm_mv = final_cm*1e3
-print final_mv final_cm_mv settle_us points
+print final_mv final_cm_mv settle_us
 .endc
 .end

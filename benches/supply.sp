@@ -14,7 +14,7 @@ vsn sn 0 {vcm-5m}
 vck ck 0 pulse(0 {vdd} 24u 2n 2n {25u-2n} 50u)
 vckin ckin 0 pulse(0 {vdd} 24u 2n 2n {25u-2n} 50u)
 
-.tran 20n 74u
+.tran 200n 74u
 
 .control
 set num_threads=1

@@ -77,8 +77,8 @@ proc chopped_control {codes supply} {
     set text ".control\nset num_threads=1\n"
     foreach code $codes {
         foreach sign {plus minus} vin [list $input -$input] {
-            append text "[setting $code $vin $supply]tran 20n 75u\n"
-            append text "meas tran v_${sign}_$code avg v(outp,outn) from=25u to=75u\n"
+            append text "[setting $code $vin $supply]tran 200n 75u\nlet vd = v(outp) - v(outn)\n"
+            append text "meas tran v_${sign}_$code avg vd from=25u to=75u\n"
             append text "let points_${sign}_$code = length(time)\nprint points_${sign}_$code\n"
         }
     }
@@ -95,15 +95,18 @@ set values [run trim_point [deck "trim point" $header_trim "$stimulus\n[chopped_
 set measured [::kakvec::trim::gain $input [value $values v_plus_$default] -$input [value $values v_minus_$default]]
 set code [::kakvec::trim::pick $measured]
 puts "trim_gain = $measured"
+puts "code_needed = [::kakvec::trim::needed $measured]"
 puts "code = $code"
 
 # GAIN AT THE ROW'S CONDITIONS
 set codes [lsort -unique -integer [list $code $default]]
 set values [run trim_check [deck "trim check" $header "$stimulus\n[chopped_control $codes $env(SIGNOFF_VDD)]"]]
+set points 0
 foreach one $codes {
     set gain($one) [::kakvec::trim::gain $input [value $values v_plus_$one] -$input [value $values v_minus_$one]]
-    puts "points_$one = [value $values points_plus_$one]"
+    set points [expr {max($points, int([value $values points_plus_$one]), int([value $values points_minus_$one]))}]
 }
+puts "points = $points"
 set target $::kakvec::trim::target
 puts [format "gain_err_pct = %.5f" [expr {($gain($code) / $target - 1.0) * 100.0}]]
 puts [format "untrimmed_err_pct = %.5f" [expr {($gain($default) / $target - 1.0) * 100.0}]]

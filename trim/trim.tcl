@@ -5,7 +5,7 @@ namespace eval ::kakvec::trim {
     variable step_pct 0.25      ;# nominal gain step per code
     variable default_code 16
     variable last_code 31
-    namespace export gain pick
+    namespace export gain needed pick
 }
 
 # A reading is one differential input and the averaged differential output, in volts.
@@ -32,18 +32,20 @@ proc ::kakvec::trim::gain {vin_a vout_a vin_b vout_b} {
     return $measured
 }
 
-# Code for a gain measured at the default code
-proc ::kakvec::trim::pick {measured} {
+# Code for a gain measured at the default code, before clamping
+proc ::kakvec::trim::needed {measured} {
     variable target
     variable step_pct
     variable default_code
-    variable last_code
     set measured [number $measured "gain"]
     set error_pct [expr {($target / $measured - 1.0) * 100.0}]
-    set shift [expr {round($error_pct / $step_pct)}]
-    set code [expr {$default_code + $shift}]
-    if {$code < 0 || $code > $last_code} {
-        error [format "trim: gain %.4f needs code %d, outside 0 to %d" $measured $code $last_code]
-    }
-    return $code
+    return [expr {$default_code + round($error_pct / $step_pct)}]
+}
+
+# Code to burn. A part that needs a code beyond either end gets that end, and
+# the final gain test decides whether it ships.
+proc ::kakvec::trim::pick {measured} {
+    variable last_code
+    set code [needed $measured]
+    return [expr {min(max($code, 0), $last_code)}]
 }

@@ -18,3 +18,34 @@ We measured the threshold of each device flavour with a one-device operating poi
 | nfet_g5v0d10v5, Vsb = 0.8 V | 1.066 V | 1.157 V | 0.963 V |
 
 The run is `make thresholds` (deck `benches/thresholds.sp`).
+
+## Blocks as built
+
+Every block is hand-written SPICE in `ip/`, one block a file, except the core's netlist, which is written by its generator because of its resistor arrays. `kakvec_amp` wires the blocks with estimated wire loads (10 to 20 fF a net from a 150 um by 200 um floor plan). The logic `kakvec_ctrl` runs beside it in ngspice through d_cosim with Icarus.
+
+| block | what it is |
+|---|---|
+| kakvec_ota | folded cascode, lvt pairs in weak inversion, constant gm by current switching at VDD/2, regulated n cascodes |
+| kakvec_bias | weak-inversion beta multiplier (K = 8) for the OTA currents, started by a trickle from ibias, plain mirrors for the rest |
+| kakvec_cmfb | five-transistor amplifier with an lvt pair, VDD/2 from a 600 kOhm divider, output into a diode-connected nfet |
+| kakvec_core | M1 to M4 with cascodes, A_N and A_P boosters swapped by S3 and S4, S1 and S2, Miller Rc and Cc, Rz and Cz, the R1 and R2 arrays with their force, sense and tap switches |
+| kakvec_chop | S_IN, four lvt pass gates |
+| kakvec_clkdrv | make-before-break and break-before-make phases from two opposite RC delays sensed by lvt inverters |
+
+The core departs from the plan in three places. A_N regulates each M22 source at the M11 source of the side whose M2 it serves, rather than at a fixed vrefn, so M2's drain follows M1's. A_P senses through a pfet_01v8_lvt follower into an nfet_01v8_lvt pair, because a thick-oxide pfet pair left 0.13 V for its tail at ss_cold. The CMFB diode mirrors into M4b at a quarter of its size, so the CMFB steers about 0.9 uA a side; at a one-to-one mirror the CMFB loop crossed over near 5.8 MHz, just above the boosters, with 22 degrees of margin.
+
+## Logic in the benches
+
+`rtl/kakvec_ctrl_cosim.sv` packs the pins into one input vector and two output vectors, because the Icarus shim in ngspice holds at most 32 bits a port. `make cosim` builds it twice: with Icarus for the logic's own bench (`benches/ctrl_cosim.sp`), and with Verilator (`ngspice vlnggen`) for the whole-macro benches, because the Icarus shim voids a run whenever ngspice rejects an analog step after the logic has advanced. The bench clock is an XSPICE digital oscillator, which adds no analog time point at its edges. The outputs reach the macro through dac_bridges with 1 ns edges, and the 0.4 ns delay of the d_cosim instance stands for the registers' clock-to-output time.
+
+The top benches take their phase reference from `sync` alone. They measure the time of the chosen `sync` rising edge, take the clk edge just before it as t = 0, and compare the measured phase with the input's phase at that edge.
+
+## Lock-in measurement
+
+The top benches run the lock-in mode of the plan: S_IN straight, S1 to S4 switching at the signal frequency, and the output averaged over whole ck periods (in-phase, then quadrature after `quad` is taken at a wrap). The specification's operation, 20 kHz chopping with a digital sine and cosine correlation of the output over whole chop periods, is not simulated yet. In that mode the signal crosses R2 at its own frequency, and half of R2 with the 1 pF load puts a pole near 965 kHz (near 643 kHz with 0.5 pF of strays), worth about 0.6 dB at 250 kHz and 4.3 dB at 1.25 MHz. The chopped-mode benches, and a budget for the output pole that scales R1 and R2 down together, are on the pending list.
+
+## Simulation settings
+
+- Every ngspice run uses one thread.
+- Chopped DC benches use a 200 ns maximum step. Against 20 ns the averaged outputs agree within 2e-5 relative, with a fifth of the time points.
+- The lock-in benches use a maximum step of a fiftieth of the signal period, and the start-up bench 50 ns.

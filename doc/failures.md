@@ -1,3 +1,37 @@
 # Design failures
 
 Each entry is a failure met while designing, with its cause and its fix. The entries are the record of attempts for any row that stays unmet.
+
+## Logic and clocking
+
+- **d_cosim output wider than 32 bits.** A 39-bit output vector crashed ngspice and a 33-bit one hung it. The Icarus shim holds one 32-bit word a port. The wrapper now has two output vectors (`dout[6:0]` and `tsel[31:0]`) and one input vector.
+- **Bridge width mismatch.** An adc_bridge with 18 inputs and 17 outputs crashed with no message. The vector lengths now match.
+- **Missing .vvp runs on silently.** ngspice only prints "Unable to open input file" and runs with every logic output at 0. The logic is built by `make cosim`, and the benches measure from impossible start values, so a dead logic block shows in the figures.
+- **Clock driver leakage at ff_hot.** pfet_01v8 at L = 0.15 um leaked about 1 uA. Logic pfets are now L = 0.25 um, and the lvt sense pfet L = 1 um.
+- **Clock driver gap spread.** One RC stage with standard inverters gave a 1.94 ratio between ss_cold and ff_hot gaps. Two opposite-moving RC sections with lvt sense inverters bring it to 1.69.
+- **Edge times off by 0.4 ns** at the default reltol. `benches/clkdrv.sp` runs at reltol = 1e-4.
+- **Time reversal in the Icarus shim.** Whole-macro transients reported "Error: time reversal ... in Icarus Shim VPI" whenever ngspice rejected an analog step after the logic had advanced to a clk event. Icarus cannot step back, and the message voids the run. We tried three fixes, each on `top_78k` and `startup` at tt: reset released 10 us after the ramp (the message moved to later ck edges), Gear integration with `itl4 = 100` (clean in `startup`, message at 134.9 us in `top_78k`), and a 100 ns Verilog time unit, which raises the shim's tolerance but stopped the logic. The whole-macro benches now run the same wrapper built by Verilator through d_cosim, which has no such check. The Icarus build still serves the logic's own bench.
+
+## OTA, bias and CMFB
+
+- **OTA gain 69 dB at tt.** The lvt pfet cascode had a gm ro of about 30. Standard pfet cascodes, and later regulated cascodes, fixed it.
+- **OTA gain 65 to 72 dB at ff_hot.** The standard pfet's output conductance rises steeply below about 0.3 V of Vsd. The fold sources now sit one IR drop (about 0.2 V) below vdda from a replica bias.
+- **OTA noise 78 nV/rtHz.** Flicker from the nfet_01v8 mirror was 45 nV/rtHz a side. The mirror is now lvt with about 18 kOhm of degeneration.
+- **OTA phase at unity gain of -176 degrees.** W = 32, L = 4 cascodes loaded the fold nodes. They are now L = 1 (n) and L = 1.5 (p).
+- **OTA gain 62 to 78 dB at low input common mode.** The degenerated mirror went into triode. Its cascodes are regulated by single-transistor boosters.
+- **OTA gm spread 40 %** across the input range, because the n pair has more gm than the p pair at equal current. The n tail is mirrored at 0.72.
+- **OTA phase margin 32 degrees with the n pair on.** Only 1.25 uA was left in the top cascode. The fold sources were raised to 6.25 uA.
+- **Bias reference stayed off** on the supply ramp at tt and ss without help. About 0.13 uA of ibias is pulled out of its pfet diode.
+- **CMFB loop phase margin 22 degrees** at tt (crossover 5.8 MHz, just above the boosters' unity-gain frequency). The CMFB diode mirrors into M4b at a quarter (W = 0.5 against 2), so the CMFB steers about 0.9 uA a side and M4a carries the rest. The margin is now 60 degrees at tt.
+
+## Core
+
+- **No model bin.** pfet_01v8_lvt needs L of 0.35 um or more.
+- **Gain error of +0.8 % at gain 40 and +2.2 % at gain 1.** M1 sat close to triode and its drain moved with the M11 gate-source voltage while the M2 drain was held at a fixed vrefn. A_N now takes the M11 source of its side as its reference, and M11 is 120/0.5.
+- **+0.3 % at gain 1** from the X-side nfet cascode's output resistance. M33 is 80/2 and M3 has L = 8.
+- **A_P 60 mV off at ss_cold.** Its pfet_01v8 load diode put the pair in triode. The loads are lvt, 4/4.
+- **Thick-oxide A_P pair** left 0.13 V for the tail at ss_cold. A_P uses a pfet_01v8_lvt follower that shifts the sensed level into an nfet_01v8_lvt pair.
+- **Booster phase margin 28 degrees (A_N) and 13 degrees (A_P)** with unity gain near 55 MHz. 0.4 pF MIM capacitors at the booster outputs bring the unity gain near 8 MHz.
+- **CCII common-mode loop unstable** with Cc = 1.8 pF. Cc = 6.3 pF and Rc = 19 kOhm.
+- **DC convergence failed** with the Cz plate floating, and a standard pfet keeper leaked into Rz at ff_hot (0.5 % of gain). A weak lvt keeper to gl holds the plate.
+- **CCII bandwidth far below plan.** f0 at gain 40 is 0.20 to 0.33 MHz against 4 MHz, because of the gate area chosen for a 0.4 % copy sigma (about 6 pF on gl and gr), Cc and the 64 uS OTA gm. In chopper mode this costs 3.6 to 6.3 % of gain at the chop edges, more than the trim range, and it gives -15 degrees of phase error at 78.125 kHz.
