@@ -37,15 +37,15 @@ let starts = time[0, last - span]
 let final = window[length(window) - 1]
 let final_cm = vc[last]
 
-* LAST START OUTSIDE THE BANDS
+* LAST START OUTSIDE THE BANDS (0.1 % DIFFERENTIAL, 10 MV COMMON MODE)
 let index = length(window) - 1
 let settled = -1
 while index >= 0
-  if abs(window[index] - final) > 0.01*abs(final)
+  if abs(window[index] - final) > 0.001*abs(final)
     let settled = starts[index]
     break
   end
-  if abs(vc[index] - final_cm) > 0.02
+  if abs(vc[index] - final_cm) > 0.01
     let settled = starts[index]
     break
   end
