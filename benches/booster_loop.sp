@@ -2,6 +2,8 @@ kakvec_core boosted cascodes: booster loop gain, phase margin and input-device s
 
 * Every device below has the size and connection of its counterpart in kakvec_core, and
 * the boosters are the core's own subcircuits. One side is built, clocks held straight.
+* Only the booster subcircuits are taken from the core's file; the core itself is not placed.
+.include ../ip/kakvec_core.spice
 
 * SUPPLY AND BIAS
 vdd vdda 0 {vdd}

@@ -113,8 +113,10 @@ The last column names the bench, run or test that covers the case; those marked
        lock-in rows, and the output pole (half of R2 with 1 pF and strays) drops
        out of every figure.
      - medium
-     - See the design notes, section "Lock-in measurement".
-     - ``top_78k``, ``top_250k``, ``top_1m25``
+     - Not built yet. The top benches are to run 20 kHz chopping with a sine and
+       cosine correlation of the output over whole chop periods, and the output
+       pole is to be budgeted by scaling R1 and R2 down together.
+     - chopped-mode top benches (*to come*)
    * - 12
      - No pin shows the phase of ck. After reset or a change of div the new period
        starts at a wrap that the user cannot see, worth up to 22.5 degrees at
