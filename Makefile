@@ -27,7 +27,6 @@ demo: cosim
 
 # TESTS
 test: cosim
-	tclsh trim/tests/all.tcl
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; \

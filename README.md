@@ -13,9 +13,50 @@ Kakvec is a chopped, current-mode instrumentation amplifier hard macro on SKY130
  gain[1:0], trim[4:0] ------> kakvec_ctrl --> gain select (4), trim tap select (32), static
 ```
 
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| vdda, vssa | supply | analog supply, 1.62 to 1.98 V |
+| vccd, vssd | supply | logic supply, same range |
+| inp, inn | in | differential input, 1 kOhm source a side, common mode 0.5 V to VDD - 0.5 V |
+| outp, outn | out | differential output, 1 pF each, common mode VDD/2 |
+| ibias | in | 5 uA bench current sourced into the pin |
+| clk | in | 10 MHz bench clock |
+| rst_n | in | asynchronous reset, active low |
+| div[6:0] | in | static, k from 2 to 127 (0 and 1 act as 2), ck = clk / 4k |
+| chop | in | static, 1 chops S_IN with ck |
+| quad | in | static, 0 in-phase, 1 quadrature |
+| gain[1:0] | in | static, 00 gain 1, 01 gain 12, 10 gain 20, 11 gain 40 |
+| trim[4:0] | in | static, R2 output taps, about 0.25 % a code, 16 nominal |
+| sync | out | high for the clk cycle in which ck_i rises; the clk edge that starts it is t = 0 of the phase |
+
+div, quad and chop are taken at the counter's wrap. After reset the first clk edge is a wrap, so the first period already runs at the pins' k, and `sync` marks its start. The input phase is read at the clk edge on which `sync` rises, and everything after that edge counts as phase error.
+
 ## Results
 
-RESULTS_TABLE
+Every figure below is from one whole `signoff run signoff/kakvec.toml` on the schematic (no layout exists yet), at tt, ss_cold (ss, 1.62 V, -20 C) and ff_hot (ff, 1.98 V, 85 C). The worst corner is given.
+
+| row | limit | figure | bench | worst at | status |
+|---|---|---|---|---|---|
+| demodulated magnitude error, 250 kHz | within 1 dB | -0.35 dB | top_250k | ss_cold | met |
+| demodulated phase error, 78.125 kHz | within 10 deg | -5.2 deg | top_78k | ss_cold | met |
+| trimmed gain error, 10 samples, -20 C and 85 C | within 0.3 % | -2.86 % | trim | ss_cold, 85 C | missed |
+| untrimmed gain error (printed) | none | -2.92 to +0.31 % | trim | | |
+| chopped offset, mean + 3 sigma, 30 samples | 100 uV | 3.6 uV | offset | tt | met |
+| output change over input common mode | 1 % | 0.11 % | cm_sweep | ff_hot | met |
+| input-referred noise at 10 kHz (estimate) | 80 nV/rtHz | 81.3 nV/rtHz | noise | ss_cold | missed |
+| analog supply current | 180 uA | 173.4 uA | supply | tt | met |
+| magnitude error, 1.25 MHz (stretch) | within 3 dB | -3.37 dB | top_1m25 | ff_hot | missed |
+| offset drift, 10 samples (stretch) | 1 uV/C | -0.013 uV/C | drift | tt | met |
+| whole circuit at 78.125 kHz, tt | within 1 dB | -0.006 dB | top_78k | tt | met |
+| whole circuit at 78.125 kHz, every corner | within 1 dB | -0.09 dB | top_78k | ss_cold | met |
+| start-up after a 10 us ramp | 100 us | 4.6 us | startup | ss_cold | met |
+| CCII loop phase margin, gains 1 to 40 | 45 deg | 67.7 deg | ccii_loop | ff_hot, gain 40 | met |
+| CMFB loop phase margin | 45 deg | 57.4 deg | cmfb_loop | ff_hot | met |
+| A_N and A_P booster phase margin | 45 deg | 77.9 and 68.9 deg | booster_loop | tt | met |
+
+The noise figure is an estimate from `.noise` of the circuit with its switches held, because ngspice has no periodic noise analysis and its devices are silent in a transient. The real-number model, the logic's bench, reset test and flow, the core layout, the trim procedure's tests, the datasheet and the planted faults are not built yet. They stand in `signoff/pending` with every unmet row.
 
 ## Running it
 
