@@ -23,10 +23,12 @@ $(BUILD)/ctrl/kakvec_ctrl_cosim.so: rtl/kakvec_ctrl.sv rtl/kakvec_ctrl_cosim.sv
 
 # MAIN JOB
 demo: cosim
-	signoff sim signoff/kakvec.toml top_78k --corner tt | grep -E '^(i_|q_|mag|phase|points)'
+	signoff sim signoff/kakvec.toml top_78k --corner tt > $(BUILD)/demo.log
+	tr ',' '\n' < $(BUILD)/demo.log | sed -n 's/^ *\(top_78k tt: \)*\(i_mv\|q_mv\|mag_mv\|phase_deg\|mag_err_db\|phase_err_deg\)=/\2 = /p'
 
 # TESTS
 test: cosim
+	python3 ip/gen_core.py | diff -q - ip/kakvec_core.spice
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; \
