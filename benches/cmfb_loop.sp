@@ -1,29 +1,9 @@
 * CMFB loop gain and phase margin, broken at vcmfb, clocks held straight
 
-.include selects.inc
-.param vcm=0.9
+.include loops.inc
 
-* SUPPLY, BIAS, SOURCE AND LOADS
-vdda vdda 0 {vdd}
-iibias vdda ibias 5u
-vsp sp 0 {vcm}
-vsn sn 0 {vcm}
-rsp sp inp 1k
-rsn sn inn 1k
-clp outp 0 1p
-cln outn 0 1p
-vck ck 0 {vdd}
-vckin ckin 0 {vdd}
-
-* BLOCKS AS IN KAKVEC_AMP
-xchop vdda 0 inp inn yl yr i1 i1b i2 i2b kakvec_chop
-xotal vdda 0 yl sl gl ibl kakvec_ota
-xotar vdda 0 yr sr gr ibr kakvec_ota
-xcore vdda 0 gl gr sl sr outp outn cm vcmfbc ibn ibp c1 c1b c2 c2b gsel1 gsel12 gsel20 gsel40
-+ tsel0 tsel1 tsel2 tsel3 tsel4 tsel5 tsel6 tsel7 tsel8 tsel9 tsel10 tsel11 tsel12 tsel13 tsel14 tsel15 tsel16 tsel17 tsel18 tsel19 tsel20 tsel21 tsel22 tsel23 tsel24 tsel25 tsel26 tsel27 tsel28 tsel29 tsel30 tsel31 kakvec_core
-xcmfb vdda 0 cm vcmfbo ibc kakvec_cmfb
-xbias vdda 0 ibias ibl ibr ibn ibp ibc kakvec_bias
-xclk vdda 0 ck ckin c1 c1b c2 c2b i1 i1b i2 i2b kakvec_clkdrv
+* CLOSED NET
+vshort glc glo 0
 
 * PROBE
 * Voltage and current injection at the CMFB output (Middlebrook's double injection), with
