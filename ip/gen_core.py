@@ -7,10 +7,11 @@ P = dict(
     m22w=60, m22l=0.5,    # output pfet cascodes
     m33w=80, m33l=2,      # X-side nfet cascodes
     m44w=40, m44l=0.5,    # output nfet cascodes
-    m3w=36, m3l=8,        # 15 uA sinks
-    m4aw=34, m4bw=0.5,    # M4a from the bias, M4b from the CMFB
+    m3w=72, m3l=16,       # 15 uA sinks
+    m4aw=68, m4bw=1,      # M4a from the bias, M4b from the CMFB
+    m4bl=4,
     topw=3.5,             # replica of M1 in the pfet cascode bias
-    botw=4,               # replica of M3 in the nfet cascode bias
+    botw=8,               # replica of M3 in the nfet cascode bias
     s1w=4, s2w=2,
     fnw=10, fpw=20,       # force switches
     ccw=16,               # Cc, always in
@@ -136,7 +137,7 @@ def core():
         add(fet('m11' + s, 'x' + s, 'vbpc', 'cs' + s, 'cs' + s, 'pfet_01v8_lvt', P['m11w'], P['m11l'], 'weak inversion'))
         add(fet('m33' + s, 'x' + s, 'vbnc', 'ns' + s, 'ns' + s, 'nfet_01v8_lvt', P['m33w'], P['m33l'], 'L=2 for X-side output resistance'))
         add(fet('mdn' + s, 'ns' + s, 'vdda', 'm3d' + s, 'vssa', 'nfet_01v8_lvt', P['s2w'], 0.15, 'matches the S2 drop'))
-        add(fet('m3' + s, 'm3d' + s, 'ibn', 'vssa', 'vssa', 'nfet_01v8', P['m3w'], P['m3l'], '15 uA'))
+        add(fet('m3' + s, 'm3d' + s, 'ibn', 'vssa', 'vssa', 'nfet_01v8', P['m3w'], P['m3l'], 'L=16 for flicker, 15 uA'))
         add('')
 
         add('* %s SIDE, OUTPUT BRANCH' % S)
@@ -144,7 +145,7 @@ def core():
         add(fet('m22' + s, 'z' + s, 'g22' + s, 'p' + s, 'p' + s, 'pfet_01v8_lvt', P['m22w'], P['m22l'], 'weak inversion'))
         add(fet('m44' + s, 'z' + s, 'g44' + s, 'n' + s, 'n' + s, 'nfet_01v8_lvt', P['m44w'], P['m44l'], 'weak inversion'))
         add(fet('m4a' + s, 'm4d' + s, 'ibn', 'vssa', 'vssa', 'nfet_01v8', P['m4aw'], P['m3l'], '14.1 uA'))
-        add(fet('m4b' + s, 'm4d' + s, 'vcmfb', 'vssa', 'vssa', 'nfet_01v8', P['m4bw'], 2, 'a quarter of the CMFB diode'))
+        add(fet('m4b' + s, 'm4d' + s, 'vcmfb', 'vssa', 'vssa', 'nfet_01v8', P['m4bw'], P['m4bl'], 'a quarter of the CMFB diode, long for flicker'))
         add('')
 
         add('* %s SIDE, COMPENSATION' % S)
