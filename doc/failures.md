@@ -35,3 +35,8 @@ Each entry is a failure met while designing, with its cause and its fix. The ent
 - **CCII common-mode loop unstable** with Cc = 1.8 pF. Cc = 6.3 pF and Rc = 19 kOhm.
 - **DC convergence failed** with the Cz plate floating, and a standard pfet keeper leaked into Rz at ff_hot (0.5 % of gain). A weak lvt keeper to gl holds the plate.
 - **CCII bandwidth far below plan.** f0 at gain 40 is 0.20 to 0.33 MHz against 4 MHz, because of the gate area chosen for a 0.4 % copy sigma (about 6 pF on gl and gr), Cc and the 64 uS OTA gm. In chopper mode this costs 3.6 to 6.3 % of gain at the chop edges, more than the trim range, and it gives -15 degrees of phase error at 78.125 kHz.
+
+## Rows still open
+
+- **Noise, attempt 1 (kept).** 81.3 nV/rtHz at ss_cold and 75.0 at tt against 80. The OTAs gave 64 nV/rtHz of it and the core's M3 and M4 sinks 48, mostly flicker. M3, M4a and their bias copies went to twice the length at the same W/L (M3 72/16, M4a 68/16, M4b 1/4). The noise is now 74.0 nV/rtHz at ss_cold, 69.4 at tt and 71.5 at ff_hot at gain 40 (hand runs of the noise bench). The CMFB loop margin fell from 59.7 to 56.6 degrees at tt through the larger M4b gate.
+- **Noise, attempt 2 (reverted).** The OTA mirror degeneration doubled to 36 kOhm gave 65.3 nV/rtHz at tt, but at ff_hot the mirror left saturation, the OTA gain fell to 75 dB and the closed-loop gain to 69.9. The booster holds the mirror drains only 26 mV above saturation at ff_hot, so any larger degeneration needs more headroom there first.
