@@ -2,7 +2,7 @@
 """Writes ip/kakvec_core.spice: python3 ip/gen_core.py > ip/kakvec_core.spice"""
 
 P = dict(
-    m1w=34, m1l=4.9,      # copy pair
+    m1w=48, m1l=3.5,      # copy pair
     m11w=120, m11l=0.5,   # X-side pfet cascodes
     m22w=60, m22l=0.5,    # output pfet cascodes
     m33w=80, m33l=2,      # X-side nfet cascodes
@@ -10,7 +10,7 @@ P = dict(
     m3w=72, m3l=16,       # 15 uA sinks
     m4aw=68, m4bw=1,      # M4a from the bias, M4b from the CMFB
     m4bl=4,
-    topw=3.5,             # replica of M1 in the pfet cascode bias
+    topw=4.9,             # replica of M1 in the pfet cascode bias
     botw=8,               # replica of M3 in the nfet cascode bias
     s1w=4, s2w=2,
     fnw=10, fpw=20,       # force switches
@@ -130,9 +130,10 @@ def core():
         S = s.upper()
         add('* %s SIDE, X BRANCH' % S)
         if s == 'l':
-            add('* Half the first-cut length at the same W/L keeps the gate level and gm and quarters')
-            add('* the gate area, which doubles the copy sigma to 0.66% and lifts the loop bandwidth.')
-        add(fet('m1' + s, 'm1d' + s, 'g' + s, 'vdda', 'vdda', 'pfet_01v8_lvt', P['m1w'], P['m1l'], 'L=4.9 for 0.7% copy sigma'))
+            add('* M1 and M2 run at twice the W/L of the 34/4.9 cut at the same gate area. The lower')
+            add('* vdsat lifts the M1 drain and the M22 sources by 0.11 V at ss and 85 C, where the')
+            add('* top of the Z swing (0.6 V out plus the unchopped offset) otherwise put M22 in triode.')
+        add(fet('m1' + s, 'm1d' + s, 'g' + s, 'vdda', 'vdda', 'pfet_01v8_lvt', P['m1w'], P['m1l'], 'W/L 13.7 for Z headroom at 1.62 V'))
         add(fet('mdp' + s, 'm1d' + s, 'vssa', 'cs' + s, 'vdda', 'pfet_01v8_lvt', P['s1w'], 0.35, 'matches the S1 drop'))
         add(fet('m11' + s, 'x' + s, 'vbpc', 'cs' + s, 'cs' + s, 'pfet_01v8_lvt', P['m11w'], P['m11l'], 'weak inversion'))
         add(fet('m33' + s, 'x' + s, 'vbnc', 'ns' + s, 'ns' + s, 'nfet_01v8_lvt', P['m33w'], P['m33l'], 'L=2 for X-side output resistance'))

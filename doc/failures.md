@@ -40,3 +40,6 @@ Each entry is a failure met while designing, with its cause and its fix. The ent
 
 - **Noise, attempt 1 (kept).** 81.3 nV/rtHz at ss_cold and 75.0 at tt against 80. The OTAs gave 64 nV/rtHz of it and the core's M3 and M4 sinks 48, mostly flicker. M3, M4a and their bias copies went to twice the length at the same W/L (M3 72/16, M4a 68/16, M4b 1/4). The noise is now 74.0 nV/rtHz at ss_cold, 69.4 at tt and 71.5 at ff_hot at gain 40 (hand runs of the noise bench). The CMFB loop margin fell from 59.7 to 56.6 degrees at tt through the larger M4b gate.
 - **Noise, attempt 2 (reverted).** The OTA mirror degeneration doubled to 36 kOhm gave 65.3 nV/rtHz at tt, but at ff_hot the mirror left saturation, the OTA gain fell to 75 dB and the closed-loop gain to 69.9. The booster holds the mirror drains only 26 mV above saturation at ff_hot, so any larger degeneration needs more headroom there first.
+- **Trimmed gain, attempt 1 (kept).** -2.86 % at ss_cold, 85 C, sample 2. The unchopped offset of that sample (about -150 mV at the output in each chop state) added to the 0.6 V reading took one Z node to 1.20 V, while the M22 sources sat at the M11 source level of 1.145 V, because M1 needed 0.44 V of Vds at 85 C. M22 went into triode and the A_N output hit its floor. The trim procedure itself added under 0.01 % (measured steps 0.247 to 0.254 %). M1 and M2 went to twice the W/L at the same gate area (48/3.5), which lifts the M22 sources by 0.11 V. The point reads -0.47 % (hand runs of the trim decks on two samples), f0 at gain 40 rises to 3.1 MHz, and the CCII margins stay at 59.5 degrees or more.
+- **Trimmed gain, attempt 2 (rejected).** The same W/L at twice the gate area, to halve the mismatch part of the drift, gave -0.51 %: the larger gate capacitance raised the chop-edge loss.
+- **Trimmed gain, attempt 3 (rejected).** Rc halved on top of attempt 1 gave -0.47 %, unchanged, so Rc does not set the edge loss. What remains is mostly the drift of the chop-edge loss from 27 C to 85 C (-0.19 % against a plan share of 0.05 %), because f0 at gain 40 is below the plan's 4 MHz and M1's bias does not track temperature.
