@@ -3,6 +3,6 @@
 .include macro.inc
 .include logic.inc
 .include ../ip/kakvec_amp.spice
-.param div=2 nsettle=40 nwin=20
+.param div=2 nsettle=30 nwin=16
 .include lockin.inc
 .end

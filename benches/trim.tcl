@@ -98,9 +98,25 @@ puts "trim_gain = $measured"
 puts "code_needed = [::kakvec::trim::needed $measured]"
 puts "code = $code"
 
-# GAIN AT THE ROW'S CONDITIONS
+# GAIN AND STEPS AT THE ROW'S CONDITIONS
+# The steps come from operating points in the same run. The clock sources start low, so
+# those points are unchopped in the crossed state.
 set codes [lsort -unique -integer [list $code $default]]
-set values [run trim_check [deck "trim check" $header "$stimulus\n[chopped_control $codes $env(SIGNOFF_VDD)]"]]
+set neighbours {}
+foreach one [list [expr {$code - 1}] $code [expr {$code + 1}]] {
+    if {$one >= 0 && $one <= $::kakvec::trim::last_code} {
+        lappend neighbours $one
+    }
+}
+set control [string range [chopped_control $codes $env(SIGNOFF_VDD)] 0 end-5]
+foreach one $neighbours {
+    foreach sign {plus minus} vin [list $input -$input] {
+        append control "[setting $one $vin $env(SIGNOFF_VDD)]op\nlet s_${sign}_$one = v(outp)-v(outn)\nprint s_${sign}_$one\n"
+    }
+}
+append control ".endc"
+set values [run trim_check [deck "trim check" $header "$stimulus\n$control"]]
+
 set points 0
 foreach one $codes {
     set gain($one) [::kakvec::trim::gain $input [value $values v_plus_$one] -$input [value $values v_minus_$one]]
@@ -111,28 +127,6 @@ set target $::kakvec::trim::target
 puts [format "gain_err_pct = %.5f" [expr {($gain($code) / $target - 1.0) * 100.0}]]
 puts [format "untrimmed_err_pct = %.5f" [expr {($gain($default) / $target - 1.0) * 100.0}]]
 
-# STEPS TO THE NEIGHBOURS, UNCHOPPED
-set neighbours {}
-foreach one [list [expr {$code - 1}] $code [expr {$code + 1}]] {
-    if {$one >= 0 && $one <= $::kakvec::trim::last_code} {
-        lappend neighbours $one
-    }
-}
-set static {
-vdda vdda 0 {vdd}
-vsp sp 0 {vcm}
-vsn sn 0 {vcm}
-vck ck 0 {vdd}
-vckin ckin 0 {vdd}
-}
-set control ".control\nset num_threads=1\n"
-foreach one $neighbours {
-    foreach sign {plus minus} vin [list $input -$input] {
-        append control "[setting $one $vin $env(SIGNOFF_VDD)]op\nlet s_${sign}_$one = v(outp)-v(outn)\nprint s_${sign}_$one\n"
-    }
-}
-append control ".endc"
-set values [run trim_steps [deck "trim steps" $header "$static\n$control"]]
 foreach one $neighbours {
     set static_gain($one) [::kakvec::trim::gain $input [value $values s_plus_$one] -$input [value $values s_minus_$one]]
 }

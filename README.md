@@ -39,22 +39,23 @@ Every figure below is from one whole `signoff run signoff/kakvec.toml` on the sc
 
 | row | limit | figure | bench | worst at | status |
 |---|---|---|---|---|---|
-| demodulated magnitude error, 250 kHz | within 1 dB | -0.35 dB | top_250k | ss_cold | met |
-| demodulated phase error, 78.125 kHz | within 10 deg | -5.2 deg | top_78k | ss_cold | met |
-| trimmed gain error, 10 samples, -20 C and 85 C | within 0.3 % | -2.86 % | trim | ss_cold, 85 C | missed |
-| untrimmed gain error (printed) | none | -2.92 to +0.31 % | trim | | |
-| chopped offset, mean + 3 sigma, 30 samples | 100 uV | 3.6 uV | offset | tt | met |
-| output change over input common mode | 1 % | 0.11 % | cm_sweep | ff_hot | met |
-| input-referred noise at 10 kHz (estimate) | 80 nV/rtHz | 81.3 nV/rtHz | noise | ss_cold | missed |
-| analog supply current | 180 uA | 173.4 uA | supply | tt | met |
-| magnitude error, 1.25 MHz (stretch) | within 3 dB | -3.37 dB | top_1m25 | ff_hot | missed |
-| offset drift, 10 samples (stretch) | 1 uV/C | -0.013 uV/C | drift | tt | met |
-| whole circuit at 78.125 kHz, tt | within 1 dB | -0.006 dB | top_78k | tt | met |
-| whole circuit at 78.125 kHz, every corner | within 1 dB | -0.09 dB | top_78k | ss_cold | met |
-| start-up after a 10 us ramp | 100 us | 4.6 us | startup | ss_cold | met |
-| CCII loop phase margin, gains 1 to 40 | 45 deg | 67.7 deg | ccii_loop | ff_hot, gain 40 | met |
-| CMFB loop phase margin | 45 deg | 57.4 deg | cmfb_loop | ff_hot | met |
-| A_N and A_P booster phase margin | 45 deg | 77.9 and 68.9 deg | booster_loop | tt | met |
+| demodulated magnitude error, 250 kHz | within 1 dB | -0.29 dB | top_250k | ss_cold | met |
+| demodulated phase error, 78.125 kHz | within 10 deg | -3.6 deg | top_78k | ss_cold | met |
+| trimmed gain error, 10 samples, -20 C and 85 C | within 0.3 % | -0.56 % | trim | ss_cold, 85 C | missed |
+| untrimmed gain error (printed) | none | -2.24 to +0.89 % | trim | | |
+| chopped offset, mean + 3 sigma, 30 samples | 100 uV | 3.8 uV | offset | tt | met |
+| output change over input common mode | 1 % | 0.09 % | cm_sweep | ff_hot | met |
+| input-referred noise at 10 kHz (estimate) | 80 nV/rtHz | 74.5 nV/rtHz | noise | ss_cold | met |
+| analog supply current | 180 uA | 173.0 uA | supply | tt | met |
+| magnitude error, 1.25 MHz (stretch) | within 3 dB | -2.36 dB | top_1m25 | ff_hot | met |
+| offset drift, 10 samples (stretch) | 1 uV/C | 0.015 uV/C | drift | tt | met |
+| whole circuit at 78.125 kHz, tt | within 1 dB | 0.009 dB | top_78k | tt | met |
+| whole circuit at 78.125 kHz, every corner | within 1 dB | -0.04 dB | top_78k | ss_cold | met |
+| start-up after a 10 us ramp | 100 us | 3.7 us | startup | ss_cold | met |
+| CCII loop phase margin, gains 1 to 40 | 45 deg | 57.8 deg | ccii_loop | ss_cold, gain 20 | met |
+| CMFB loop phase margin | 45 deg | 56.3 deg | cmfb_loop | ff_hot | met |
+| A_N booster phase margin | 45 deg | 77.0 deg | booster_loop | ff_hot | met |
+| A_P booster phase margin | 45 deg | 66.8 deg | booster_loop | ff_hot | met |
 
 The noise figure is an estimate from `.noise` of the circuit with its switches held, because ngspice has no periodic noise analysis and its devices are silent in a transient. The real-number model, the logic's bench, reset test and flow, the core layout, the trim procedure's tests, the datasheet and the planted faults are not built yet. They stand in `signoff/pending` with every unmet row.
 
