@@ -32,7 +32,28 @@ Every block is hand-written SPICE in `ip/`, one block a file, except the core's 
 | kakvec_chop | S_IN, four lvt pass gates |
 | kakvec_clkdrv | make-before-break and break-before-make phases from two opposite RC delays sensed by lvt inverters |
 
-The core departs from the plan in three places. A_N regulates each M22 source at the M11 source of the side whose M2 it serves, rather than at a fixed vrefn, so M2's drain follows M1's. A_P senses through a pfet_01v8_lvt follower into an nfet_01v8_lvt pair, because a thick-oxide pfet pair left 0.13 V for its tail at ss_cold. The CMFB diode mirrors into M4b at a quarter of its size, so the CMFB steers about 0.9 uA a side; at a one-to-one mirror the CMFB loop crossed over near 5.8 MHz, just above the boosters, with 22 degrees of margin.
+The core departs from the plan in these places:
+- A_N regulates each M22 source at the M11 source of the side whose M2 it serves, rather than at a fixed vrefn, so M2's drain follows M1's.
+- A_P senses through a pfet_01v8_lvt follower into an nfet_01v8_lvt pair, because a thick-oxide pfet pair left 0.13 V for its tail at ss_cold.
+- The CMFB diode mirrors into M4b at a quarter of its size, so the CMFB steers about 0.9 uA a side. At a one-to-one mirror the CMFB loop crossed over near 5.8 MHz, just above the boosters, with 22 degrees of margin.
+- M1 and M2 are 48/3.5. The first cut's 68/9.8 gave a 0.4 % copy sigma but about 6 pF on gl and gr, and a gain-40 f0 of 0.26 MHz. A quarter of the area at twice the W/L gives f0 near 3.1 MHz and lifts the M22 sources by 0.11 V at ss and 85 C. The copy sigma is about 0.9 % by estimate (0.66 % was measured at 34/4.9 on 150 mismatch runs of one pair); the production trim removes the static part.
+- The Miller network is split: 0.5 pF with 140 kOhm always, 3.9 pF with 19 kOhm switched in at gains 1 and 12, and a common-mode-only 29 pF with 0.5 kOhm on the centre of the R1 string.
+- M3, M4a and M4b run at twice the length of their first cut at the same W/L, for flicker noise.
+
+Block figures from the block benches, by hand at tt, ss_cold and ff_hot (schematic):
+
+| block | figure | tt | ss_cold | ff_hot | bench |
+|---|---|---|---|---|---|
+| kakvec_ota | DC gain at the M1 gate level | 91.0 dB | 89.9 dB | 81.9 dB | ota.sp |
+| kakvec_ota | unity-gain frequency, phase margin | 11.0 MHz, 67 deg | 8.6 MHz, 69 deg | 13.6 MHz, 64 deg | ota.sp |
+| kakvec_ota | gm over the input range | 61 to 64 uS | 48 to 53 uS | 71 to 77 uS | ota.sp |
+| kakvec_bias | OTA current | 5.01 uA | 3.72 uA | 6.76 uA | bias.sp |
+| kakvec_cmfb | transconductance at VDD/2 | 88 uS | 92 uS | 81 uS | cmfb.sp |
+| kakvec_chop | largest Ron over the input range | 0.63 kOhm | 1.72 kOhm | 0.44 kOhm | chop.sp |
+| kakvec_clkdrv | S1 to S4 overlap | 3.2 to 3.4 ns | 4.3 to 4.5 ns | 2.6 to 2.7 ns | clkdrv.sp |
+| kakvec_clkdrv | S_IN gap | 3.2 to 3.3 ns | 4.2 to 4.6 ns | 2.6 to 2.7 ns | clkdrv.sp |
+
+These were taken on the first cut of each block. The row figures of the macro are in the README and come from the whole signoff run.
 
 ## Logic in the benches
 

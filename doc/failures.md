@@ -43,3 +43,11 @@ Each entry is a failure met while designing, with its cause and its fix. The ent
 - **Trimmed gain, attempt 1 (kept).** -2.86 % at ss_cold, 85 C, sample 2. The unchopped offset of that sample (about -150 mV at the output in each chop state) added to the 0.6 V reading took one Z node to 1.20 V, while the M22 sources sat at the M11 source level of 1.145 V, because M1 needed 0.44 V of Vds at 85 C. M22 went into triode and the A_N output hit its floor. The trim procedure itself added under 0.01 % (measured steps 0.247 to 0.254 %). M1 and M2 went to twice the W/L at the same gate area (48/3.5), which lifts the M22 sources by 0.11 V. The point reads -0.47 % (hand runs of the trim decks on two samples), f0 at gain 40 rises to 3.1 MHz, and the CCII margins stay at 59.5 degrees or more.
 - **Trimmed gain, attempt 2 (rejected).** The same W/L at twice the gate area, to halve the mismatch part of the drift, gave -0.51 %: the larger gate capacitance raised the chop-edge loss.
 - **Trimmed gain, attempt 3 (rejected).** Rc halved on top of attempt 1 gave -0.47 %, unchanged, so Rc does not set the edge loss. What remains is mostly the drift of the chop-edge loss from 27 C to 85 C (-0.19 % against a plan share of 0.05 %), because f0 at gain 40 is below the plan's 4 MHz and M1's bias does not track temperature.
+
+## Benches
+
+- **Loop gain with the wrong sign of Ti.** The first double-injection formula took the current into the core as the returned one, and gave phase margins near 270 degrees. Worked through a driver with output impedance Zo and load Zl: Ti must be the current into the driver over the current into the load, so that T = A Zl/(Zl + Zo). The loop benches now use that form.
+- **Measures on `v(outp,outn)`.** In a `.control` run, `meas` found no such vector, and a `.meas` line with `param='-x*1e6'` gave no value. The benches compute `vd = v(outp) - v(outn)` and their figures with `let` after the run.
+- **Vectors across plots.** After a second analysis, vectors of the first plot were out of reach (`max` also clashes with the kit's two-argument function). The benches print a figure in the plot where it is made, or carry it in a `set` variable.
+- **Start-up never settled by a filtered output.** Each chop edge dips the output by several percent even after a 2 us filter, so a band on the filtered output was never met. The bench now takes the chop-period average for every start time, which the repeating edge transients leave flat.
+- **`alterparam` with `reset` fails on the kit's models** (`swx_nrds` undefined). The trim search alters the select and input sources instead, which keeps the mismatch sample.
