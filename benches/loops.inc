@@ -3,17 +3,12 @@
 * vcmfbc into the core) left open for a loop probe
 
 .include selects.inc
-.param vcm=0.9
+.include fixture.inc
 
-* SUPPLY, BIAS, SOURCE AND LOADS
+* SUPPLY, SOURCES AND CLOCKS
 vdda vdda 0 {vdd}
-iibias vdda ibias 5u
 vsp sp 0 {vcm}
 vsn sn 0 {vcm}
-rsp sp inp 1k
-rsn sn inn 1k
-clp outp 0 1p
-cln outn 0 1p
 vck ck 0 {vdd}
 vckin ckin 0 {vdd}
 

@@ -1,17 +1,6 @@
-* Kakvec macro with its bench current, source impedance and loads
+* Kakvec macro in its bench fixture
 
-.param vcm=0.9
-
-* BIAS
-iibias vdda ibias 5u
-
-* SOURCE IMPEDANCE
-rsp sp inp 1k
-rsn sn inn 1k
-
-* LOADS
-clp outp 0 1p
-cln outn 0 1p
+.include fixture.inc
 
 * MACRO
 xamp vdda 0 inp inn outp outn ibias ck ckin gsel1 gsel12 gsel20 gsel40

@@ -58,6 +58,18 @@ def passgate(name, a, b, en, enb, wn, wp, note=None):
             fet(name + 'p', a, enb, b, 'vdda', 'pfet_01v8_lvt', wp, 0.35)]
 
 
+def booster_swap(prefix, booster, source, gate, phases, body, model, length):
+    """Sense switches from each cascode source into a booster, and pass gates from its output
+    to the cascode gates, straight on c1 and crossed on c2."""
+    out = []
+    for s, o in (('l', 'r'), ('r', 'l')):
+        out.append(fet(prefix + 'a' + s, 's' + booster + s, phases[0], source + s, body, model, 1, length))
+        out.append(fet(prefix + 'b' + s, 's' + booster + s, phases[1], source + o, body, model, 1, length))
+        out.extend(passgate(prefix + 'c' + s, 'g' + booster + s, gate + s, 'c1', 'c1b', 1, 2))
+        out.extend(passgate(prefix + 'd' + s, 'g' + booster + s, gate + o, 'c2', 'c2b', 1, 2))
+    return out
+
+
 def string(prefix, a, b, n, note=None):
     out = []
     prev = a
@@ -200,18 +212,10 @@ def core():
     add('')
 
     add('* S3, A_N BOOSTERS FOLLOW THE M2 DRAINS')
-    for s, o in (('l', 'r'), ('r', 'l')):
-        add(fet('s3a' + s, 'san' + s, 'c1b', 'p' + s, 'vdda', 'pfet_01v8_lvt', 1, 0.35))
-        add(fet('s3b' + s, 'san' + s, 'c2b', 'p' + o, 'vdda', 'pfet_01v8_lvt', 1, 0.35))
-        L.extend(passgate('s3c' + s, 'gan' + s, 'g22' + s, 'c1', 'c1b', 1, 2))
-        L.extend(passgate('s3d' + s, 'gan' + s, 'g22' + o, 'c2', 'c2b', 1, 2))
+    L.extend(booster_swap('s3', 'an', 'p', 'g22', ('c1b', 'c2b'), 'vdda', 'pfet_01v8_lvt', 0.35))
     add('')
     add('* S4, A_P BOOSTERS FOLLOW THE M4 DRAINS')
-    for s, o in (('l', 'r'), ('r', 'l')):
-        add(fet('s4a' + s, 'sap' + s, 'c1', 'n' + s, 'vssa', 'nfet_01v8_lvt', 1, 0.15))
-        add(fet('s4b' + s, 'sap' + s, 'c2', 'n' + o, 'vssa', 'nfet_01v8_lvt', 1, 0.15))
-        L.extend(passgate('s4c' + s, 'gap' + s, 'g44' + s, 'c1', 'c1b', 1, 2))
-        L.extend(passgate('s4d' + s, 'gap' + s, 'g44' + o, 'c2', 'c2b', 1, 2))
+    L.extend(booster_swap('s4', 'ap', 'n', 'g44', ('c1', 'c2'), 'vssa', 'nfet_01v8_lvt', 0.15))
     add('')
 
     add('* BOOSTERS')

@@ -13,7 +13,7 @@ Xr3 ref rb1 vssa sky130_fd_pr__res_high_po w=0.35 l=160
 Xr4 rb1 vssa vssa sky130_fd_pr__res_high_po w=0.35 l=160
 
 * INPUT PAIR
-Xm1 d1 cm tail vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xm1 d1 cm tail vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ lvt in weak inversion senses 0.81 V at ss_cold
 Xm2 vcmfb ref tail vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * MIRROR LOAD

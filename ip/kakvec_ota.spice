@@ -7,12 +7,12 @@ Xmps1 tl ib vdda vdda sky130_fd_pr__pfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.58
 Xmps2 tr ib vdda vdda sky130_fd_pr__pfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * CASCODE BIAS
-Xmpbn vbn ib vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xmnbn vbn vbn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmnbp vcp vbn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmpbn vbn ib vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.6 uA into the cascode bias
+Xmnbn vbn vbn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long diode for 0.6 uA
+Xmnbp vcp vbn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copies 0.6 uA into the replica
 * The replica cascode sits one IR drop below vdda, so the fold sources get
 * about 0.2 V at every corner and the rest of the headroom goes to the cascode.
-Xrcp vdda rcp vssa sky130_fd_pr__res_high_po w=0.35 l=335
+Xrcp vdda rcp vssa sky130_fd_pr__res_high_po w=0.35 l=335 $ about 0.2 V drop at 0.6 uA
 Xmpbp vcp vcp rcp vdda sky130_fd_pr__pfet_01v8 w=3.5 l=1.5 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ cascode density at 0.6 uA
 
 * SWITCH REFERENCE
@@ -28,20 +28,20 @@ Xr8 rb3 vssa vssa sky130_fd_pr__res_high_po w=0.35 l=320
 * INPUT PAIRS
 Xmp1 fl inp sp sp sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ weak inversion, well tied to source
 Xmp2 fr inm sp sp sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
-Xmn1 tl inp sn vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+Xmn1 tl inp sn vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ weak inversion, on above vref
 Xmn2 tr inm sn vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * CURRENT SWITCH
 * Above vref the tail current moves to the n pair, so gm stays near the
 * weak-inversion value of one pair across the input range.
 Xmsw nsw vref sp sp sky130_fd_pr__pfet_01v8_lvt w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ twice a pair device for a split at vref
-Xmnsw nsw nsw vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xmnsw nsw nsw vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ takes the switched tail current
 Xmnt sn nsw vssa vssa sky130_fd_pr__nfet_01v8 w=4.32 l=2 ad=1.2528 as=1.2528 pd=9.22 ps=9.22 $ 0.72 ratio matches n pair gm to p pair gm
 
 * FOLDED CASCODE
-Xmpc1 dl vcp tl vdda sky130_fd_pr__pfet_01v8 w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+Xmpc1 dl vcp tl vdda sky130_fd_pr__pfet_01v8 w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ L=1.5 keeps the fold nodes light
 Xmpc2 out vcp tr vdda sky130_fd_pr__pfet_01v8 w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
-Xmnc1 dl gl fl vssa sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xmnc1 dl gl fl vssa sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ L=1 keeps the fold nodes light
 Xmnc2 out gr fr vssa sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xmm1 fl dl sl vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt for lower flicker
 Xmm2 fr dl sr vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -51,7 +51,7 @@ Xrsr sr vssa vssa sky130_fd_pr__res_high_po w=0.35 l=18
 * CASCODE BOOSTERS
 * Each booster holds its fold node at its own vgs, which is lowest where the
 * output sits highest (ff_hot) and highest where the output sits lowest (ss_cold).
-Xmbl gl fl vssa vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xmbl gl fl vssa vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds the mirror drain at its own vgs
 Xmbr gr fr vssa vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xmpbl gl ib vdda vdda sky130_fd_pr__pfet_01v8 w=6.4 l=4 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ 0.5 uA
 Xmpbr gr ib vdda vdda sky130_fd_pr__pfet_01v8 w=6.4 l=4 ad=1.856 as=1.856 pd=13.38 ps=13.38
