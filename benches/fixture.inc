@@ -3,7 +3,8 @@
 .param vcm=0.9
 
 * BIAS
-iibias vdda ibias 5u
+* The bench current comes from its own source, so i(vdda) is the pin's current alone.
+iibias 0 ibias 5u
 
 * SOURCE IMPEDANCE
 rsp sp inp 1k

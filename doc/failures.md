@@ -34,7 +34,12 @@ Each entry is a failure met while designing, with its cause and its fix. The ent
 - **Booster phase margin 28 degrees (A_N) and 13 degrees (A_P)** with unity gain near 55 MHz. 0.4 pF MIM capacitors at the booster outputs bring the unity gain near 8 MHz.
 - **CCII common-mode loop unstable** with Cc = 1.8 pF. Cc = 6.3 pF and Rc = 19 kOhm.
 - **DC convergence failed** with the Cz plate floating, and a standard pfet keeper leaked into Rz at ff_hot (0.5 % of gain). A weak lvt keeper to gl holds the plate.
-- **CCII bandwidth far below plan.** f0 at gain 40 is 0.20 to 0.33 MHz against 4 MHz, because of the gate area chosen for a 0.4 % copy sigma (about 6 pF on gl and gr), Cc and the 64 uS OTA gm. In chopper mode this costs 3.6 to 6.3 % of gain at the chop edges, more than the trim range, and it gives -15 degrees of phase error at 78.125 kHz.
+- **CCII bandwidth far below plan.** f0 at gain 40 is 0.20 to 0.33 MHz against 4 MHz, because of the gate area chosen for a 0.4 % copy sigma (about 6 pF on gl and gr), Cc and the 64 uS OTA gm. In chopper mode this costs 3.6 to 6.3 % of gain at the chop edges, more than the trim range, and it gives -15 degrees of phase error at 78.125 kHz. M1 and M2 went to a quarter of the gate area at the same W/L (34/4.9), and the Miller network was split: 0.5 pF with 140 kOhm always in, 3.9 pF with 19 kOhm switched in at gains 1 and 12, and a 29 pF, 0.5 kOhm common-mode network on the centre of the R1 string. The chopped-gain loss at tt fell to 1.06 % and the lock-in phase error at 78.125 kHz to -3.8 degrees (hand runs at tt).
+- **Cc from the gate to the R1 centre only** made gain 1 unstable (-15 degrees differential, -49 common mode), because at gain 1 the differential loop needs Miller pole splitting. A direct Miller capacitor is switched in at gains 1 and 12.
+- **A larger Rc on one shared Miller capacitor** made gain 1 unstable at ss_cold and ff_hot (-28 and -4 degrees), because the gate node turns resistive. The gain-1 capacitor has its own 19 kOhm Rc.
+- **Gain 12 common mode at ss_cold** had 40.4 degrees without the switched capacitor, which is now in at gain 12 as well.
+- **A 5 to 20 pF centre network** left the common-mode margin at 31 to 38 degrees, with its zero near 1 MHz. 29 pF with the 140 kOhm Rc on the 0.5 pF Cc brings it above 45.
+- **Supply figure counted the bench current.** The 5 uA ibias came from the vdda source, so the supply bench read 5 uA above the pin's own current. The bench current now has its own source.
 
 ## Rows still open
 
