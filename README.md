@@ -46,7 +46,7 @@ Every figure below is from one whole `signoff run signoff/kakvec.toml` on the sc
 | chopped offset, mean + 3 sigma, 30 samples | 100 uV | 3.8 uV | offset | tt | met |
 | output change over input common mode | 1 % | 0.09 % | cm_sweep | ff_hot | met |
 | input-referred noise at 10 kHz (estimate) | 80 nV/rtHz | 74.5 nV/rtHz | noise | ss_cold | met |
-| analog supply current | 180 uA | 173.0 uA | supply | tt | met |
+| analog supply current | 180 uA | 168.0 uA | supply | tt | met |
 | magnitude error, 1.25 MHz (stretch) | within 3 dB | -2.36 dB | top_1m25 | ff_hot | met |
 | offset drift, 10 samples (stretch) | 1 uV/C | 0.015 uV/C | drift | tt | met |
 | whole circuit at 78.125 kHz, tt | within 1 dB | 0.009 dB | top_78k | tt | met |
