@@ -69,7 +69,7 @@ The project needs ngspice 45 with its XSPICE code models, `ivlng.vpi` and `vlngg
 | `make test` | builds everything, checks the generated core netlist against its generator, and runs `signoff run` on each configuration in `signoff/` (the CI test command) |
 | `make thresholds` | the one-device threshold table of the design notes |
 
-`.ci/run` installs the Debian packages it uses and runs `make test`. The last whole run took about 13 minutes on 8 cores. `make demo` prints `i_mv`, `q_mv`, `mag_mv` and `phase_deg` for a 10 mV, 30 degree input (ideal magnitude 254.6 mV), with the errors against them.
+`.ci/run` installs the Debian packages it uses and runs `make test`. The last whole run took about 8 minutes on 8 cores. `make demo` prints `i_mv`, `q_mv`, `mag_mv` and `phase_deg` for a 10 mV, 30 degree input (ideal magnitude 254.6 mV), with the errors against them.
 
 The block benches `ota.sp`, `bias.sp`, `cmfb.sp`, `core.sp`, `chop.sp`, `clkdrv.sp` and `ctrl_cosim.sp` are run by hand with a header that loads the models at a corner; `ctrl_cosim.sp` builds its own Icarus model.
 
