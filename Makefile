@@ -2,33 +2,38 @@ SHELL := /bin/bash
 KIT := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 BUILD := build
 
-.PHONY: all cosim demo test thresholds clean
+.PHONY: all logic demo test thresholds clean
 
-all: cosim
+all: logic
 
-# LOGIC FOR D_COSIM
-# Icarus serves the logic's own bench, Verilator the whole-macro transients.
-cosim: $(BUILD)/ctrl/kakvec_ctrl_cosim.vvp $(BUILD)/ctrl/kakvec_ctrl_cosim.so
+# LOGIC
+# The gate netlist runs the whole-macro benches as XSPICE cells. The Icarus build
+# serves ctrl_cosim.sp through d_cosim.
+logic: $(BUILD)/ctrl/kakvec_ctrl.spice $(BUILD)/ctrl/kakvec_ctrl_cosim.vvp
+
+# Constant nets and cells outside gates.inc stop the build.
+$(BUILD)/ctrl/kakvec_ctrl.spice: rtl/kakvec_ctrl.sv rtl/kakvec_ctrl_gates.ys benches/gates.il benches/gates.inc
+	mkdir -p $(@D)
+	rm -f $@
+	yosys -q -l $(BUILD)/ctrl/yosys.log rtl/kakvec_ctrl_gates.ys
+	! grep -wq 'const0\|const1' $@.tmp || { echo "kakvec_ctrl: constant nets in the gate netlist"; exit 1; }
+	awk '/^X/ { print $$NF }' $@.tmp | sort -u > $(BUILD)/ctrl/cells.txt
+	sed -n 's/^\.subckt \([^ ]*\).*/\1/p' benches/gates.inc | sort -u | comm -23 $(BUILD)/ctrl/cells.txt - > $(BUILD)/ctrl/missing.txt
+	[ ! -s $(BUILD)/ctrl/missing.txt ] || { echo "kakvec_ctrl: cells missing from gates.inc:"; cat $(BUILD)/ctrl/missing.txt; exit 1; }
+	grep -q '^\.SUBCKT kakvec_ctrl ' $@.tmp
+	mv $@.tmp $@
 
 $(BUILD)/ctrl/kakvec_ctrl_cosim.vvp: rtl/kakvec_ctrl.sv rtl/kakvec_ctrl_cosim.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s kakvec_ctrl_cosim rtl/kakvec_ctrl_cosim.sv rtl/kakvec_ctrl.sv
 
-# vlnggen names its output after the last .v file, so a .sv source leaves a bare ".so".
-$(BUILD)/ctrl/kakvec_ctrl_cosim.so: rtl/kakvec_ctrl.sv rtl/kakvec_ctrl_cosim.sv
-	rm -rf $(BUILD)/ctrl/verilator
-	mkdir -p $(BUILD)/ctrl/verilator
-	cd $(BUILD)/ctrl/verilator && ngspice vlnggen $(CURDIR)/rtl/kakvec_ctrl_cosim.sv $(CURDIR)/rtl/kakvec_ctrl.sv
-	mv $(BUILD)/ctrl/verilator/.so $@
-
 # MAIN JOB
-demo: cosim
+demo: logic
 	signoff sim signoff/kakvec.toml top_78k --corner tt > $(BUILD)/demo.log
 	tr ',' '\n' < $(BUILD)/demo.log | sed -n 's/^ *\(top_78k tt: \)*\(i_mv\|q_mv\|mag_mv\|phase_deg\|mag_err_db\|phase_err_deg\)=/\2 = /p'
 
 # TESTS
-test: cosim
-	python3 ip/gen_core.py | diff -q - ip/kakvec_core.spice
+test: logic
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; \

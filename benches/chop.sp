@@ -22,6 +22,7 @@ ic yrc 0 1u
 id ylc 0 1u
 
 .control
+set num_threads=1
 dc vx 0 1 0.01
 let ron_a = vecmax((v(in) - v(yls)) / 1u)
 let ron_b = vecmax((v(in) - v(yrs)) / 1u)

@@ -9,9 +9,11 @@ vdda vdda 0 {vdd}
 vmid mid 0 {vdd/2}
 
 * INPUTS
-* ck and ckin rise at 5 us and fall at 30 us (chopper mode, 20 kHz).
-vck ck 0 pulse(0 {vdd} 5u 1n 1n 25u 50u)
-vckin ckin 0 pulse(0 {vdd} 5u 1n 1n 25u 50u)
+* ck and ckin rise at 5 us and fall at 30 us (chopper mode, 20 kHz). They swing
+* to the logic supply, which a .param vccd after this line can set apart from vdd.
+.param vccd={vdd}
+vck ck 0 pulse(0 {vccd} 5u 1n 1n 25u 50u)
+vckin ckin 0 pulse(0 {vccd} 5u 1n 1n 25u 50u)
 
 xdrv vddd 0 ck ckin c1 c1b c2 c2b i1 i1b i2 i2b kakvec_clkdrv
 
@@ -51,6 +53,7 @@ cyr yr 0 100f
 .option reltol=1e-4
 
 .control
+set num_threads=1
 save v(ck) v(c1) v(c1b) v(c2) v(c2b) v(i1) v(i1b) v(i2) v(i2b) i(vdd) v(vddd)
 tran 0.1n 55u 0 1u
 let half = v(vddd)[0] / 2
@@ -76,6 +79,7 @@ meas tran i1b_off_f when v(i1b)=half rise=1
 meas tran i2b_on_f when v(i2b)=half fall=1
 
 meas tran idd_avg avg i(vdd) from=2u to=52u
+meas tran ck_high_v max v(ck)
 
 let overlap_n_rise_ns = (c2_off_r - c1_on_r) * 1e9
 let overlap_p_rise_ns = (c2b_off_r - c1b_on_r) * 1e9
@@ -89,7 +93,7 @@ let idd_ua = -idd_avg * 1e6
 let time_points = length(time)
 print overlap_n_rise_ns overlap_p_rise_ns overlap_n_fall_ns overlap_p_fall_ns
 print gap_n_rise_ns gap_p_rise_ns gap_n_fall_ns gap_p_fall_ns
-print idd_ua time_points
+print idd_ua time_points ck_high_v
 .endc
 
 .end

@@ -1,4 +1,4 @@
-kakvec_ota open-loop gain, bandwidth, input-range gm and noise
+kakvec_ota open-loop gain over the input range, bandwidth, gm, output-stage margin and noise
 
 .include ../ip/kakvec_ota.spice
 .include ../ip/kakvec_bias.spice
@@ -73,8 +73,27 @@ meas dc x3 find off when v(out)=$level
 alter vinm dc = $&x3
 op
 let out_v = v(out)
+let level_miss_mv = 1000 * abs(out_v - $level)
 let idd_ua = -i(vamp) * 1e6
-print out_v idd_ua
+print out_v level_miss_mv idd_ua
+
+* OUTPUT-STAGE SATURATION
+* Least vds - vdsat of the four output-branch devices with the output at the level.
+let pc_vds = @m.xamp.xmpc2.msky130_fd_pr__pfet_01v8[vds]
+let pc_sat = @m.xamp.xmpc2.msky130_fd_pr__pfet_01v8[vdsat]
+let ps_vds = @m.xamp.xmps2.msky130_fd_pr__pfet_01v8[vds]
+let ps_sat = @m.xamp.xmps2.msky130_fd_pr__pfet_01v8[vdsat]
+let nc_vds = @m.xamp.xmnc2.msky130_fd_pr__nfet_01v8[vds]
+let nc_sat = @m.xamp.xmnc2.msky130_fd_pr__nfet_01v8[vdsat]
+let nm_vds = @m.xamp.xmm2.msky130_fd_pr__nfet_01v8_lvt[vds]
+let nm_sat = @m.xamp.xmm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let sat = vector(4)
+let sat[0] = abs(pc_vds) - abs(pc_sat)
+let sat[1] = abs(ps_vds) - abs(ps_sat)
+let sat[2] = nc_vds - nc_sat
+let sat[3] = nm_vds - nm_sat
+let sat_margin_mv = 1e3 * vecmin(sat)
+print sat_margin_mv
 
 * GAIN AND BANDWIDTH
 ac dec 20 1 1e9
@@ -128,6 +147,63 @@ let overlap_lo_v = vecmin(cmv * both + 10 * (1 - both))
 let overlap_hi_v = vecmax(cmv * both)
 let overlap_mv = (overlap_hi_v - overlap_lo_v) * 1000
 print overlap_lo_v overlap_hi_v overlap_mv
+
+* GAIN AT THE ENDS OF THE INPUT RANGE
+* The same three-step offset search as at vdd/2, then the gain at 1 Hz and the
+* output-stage margin. A search that misses the level leaves a gain of 0 dB.
+setplot const
+let ends = vector(2)
+let ends[0] = 0.5
+let ends[1] = $supply - 0.5
+let a0_end = vector(2)
+let sat_end = vector(2)
+let hit = vector(2)
+let j = 0
+while j < 2
+  setplot const
+  let vc = ends[j]
+  alter vcm dc = $&vc
+  alter vinm dc = 0
+  dc vinm -0.05 0.05 0.0005
+  let off = v(inm) - v(cm)
+  meas dc y1 find off when v(out)=$level
+  let lo = y1 - 0.0005
+  let hi = y1 + 0.0005
+  dc vinm $&lo $&hi 0.000002
+  let off = v(inm) - v(cm)
+  meas dc y2 find off when v(out)=$level
+  let lo = y2 - 0.00001
+  let hi = y2 + 0.00001
+  dc vinm $&lo $&hi 0.0000001
+  let off = v(inm) - v(cm)
+  meas dc y3 find off when v(out)=$level
+  alter vinm dc = $&y3
+  op
+  let pc_vds = @m.xamp.xmpc2.msky130_fd_pr__pfet_01v8[vds]
+  let pc_sat = @m.xamp.xmpc2.msky130_fd_pr__pfet_01v8[vdsat]
+  let ps_vds = @m.xamp.xmps2.msky130_fd_pr__pfet_01v8[vds]
+  let ps_sat = @m.xamp.xmps2.msky130_fd_pr__pfet_01v8[vdsat]
+  let nc_vds = @m.xamp.xmnc2.msky130_fd_pr__nfet_01v8[vds]
+  let nc_sat = @m.xamp.xmnc2.msky130_fd_pr__nfet_01v8[vdsat]
+  let nm_vds = @m.xamp.xmm2.msky130_fd_pr__nfet_01v8_lvt[vds]
+  let nm_sat = @m.xamp.xmm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let sat = vector(4)
+  let sat[0] = abs(pc_vds) - abs(pc_sat)
+  let sat[1] = abs(ps_vds) - abs(ps_sat)
+  let sat[2] = nc_vds - nc_sat
+  let sat[3] = nm_vds - nm_sat
+  let sat_end[j] = 1e3 * vecmin(sat)
+  let hit[j] = abs(v(out) - $level) lt 0.001
+  ac lin 1 1 1
+  let a0_end[j] = hit[j] * db(v(out))
+  setplot const
+  let j = j + 1
+end
+let a0_cm_lo_db = a0_end[0]
+let a0_cm_hi_db = a0_end[1]
+let sat_cm_lo_mv = sat_end[0]
+let sat_cm_hi_mv = sat_end[1]
+print a0_cm_lo_db a0_cm_hi_db sat_cm_lo_mv sat_cm_hi_mv
 .endc
 
 .end

@@ -1,8 +1,8 @@
-* Whole macro with its logic demodulating at 250 kHz, gain 40, code 16
+* Whole macro with its logic in lock-in mode at 250 kHz, gain 40, code 16
 
 .include macro.inc
 .include logic.inc
 .include ../ip/kakvec_amp.spice
-.param div=10 nsettle=10 nwin=10
+.param fsig=250k nwin=2 tmax=20n
 .include lockin.inc
 .end

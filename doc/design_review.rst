@@ -3,9 +3,14 @@ Kakvec design review
 
 The plan was reviewed before design work started, by readers who had no part in
 it and who worked concrete cases through it by hand. A second reading of the plan
-and the specification added the last two rows. Every fix below is in the design.
-The last column names the bench, run or test that covers the case; those marked
-*to come* are on the pending list in ``signoff/pending``.
+and the specification added rows S1 and S2. The first build on transistors was
+then reviewed by reading its netlists, benches and notes and by running its
+benches at the corners and crossings, which gave rows 11 to 18. Every fix below
+is in the design. The last column names the bench, run or test that covers the
+case; those marked *to come* are on the pending list in ``signoff/pending``.
+
+Review of the plan
+------------------
 
 .. list-table::
    :header-rows: 1
@@ -107,17 +112,16 @@ The last column names the bench, run or test that covers the case; those marked
        60,000 time points, block benches drive ck directly.
      - every transient bench prints its time points; the CI log prints the run's
        wall time
-   * - 11
+   * - S1
      - Lock-in benches demodulate inside the amplifier, so the required 20 kHz
        chopped operation with a digital lock-in on the output never reaches the
        lock-in rows, and the output pole (half of R2 with 1 pF and strays) drops
        out of every figure.
      - medium
-     - Not built yet. The top benches are to run 20 kHz chopping with a sine and
-       cosine correlation of the output over whole chop periods, and the output
-       pole is to be budgeted by scaling R1 and R2 down together.
-     - chopped-mode top benches (*to come*)
-   * - 12
+     - The top benches run 20 kHz chopping with a sine and cosine correlation of
+       the output over whole chop periods (see row 11).
+     - ``top_78k``, ``top_250k``, ``top_1m25``
+   * - S2
      - No pin shows the phase of ck. After reset or a change of div the new period
        starts at a wrap that the user cannot see, worth up to 22.5 degrees at
        78.125 kHz.
@@ -127,3 +131,82 @@ The last column names the bench, run or test that covers the case; those marked
        the pins, so the first period after reset already has the pins' k. The top
        benches take their phase reference from ``sync`` alone.
      - top benches; the logic bench (*to come*)
+
+Review of the first build
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - Lock-in rows in the specification's operation, gain 40: the output pole
+       (R_out 155 to 204 kOhm with 1.2 pF, 644 to 870 kHz) gave -0.92 dB at
+       250 kHz and -9.8 degrees at 78.125 kHz at ss_cold, with under 0.1 dB and
+       0.3 degree of margin.
+     - high
+     - The top benches run lock-in mode. Every resistor is one unit of a third the
+       value, so R_out is about 60 kOhm. M1 and M2 are smaller and degenerated, Cc
+       is halved and Cz no longer loads the gate above gain 1 (design failures,
+       Output pole and copy drift). Vector mode keeps rows of its own.
+     - ``top_78k``, ``top_250k``, ``top_1m25`` at every corner; rows
+       ``vector_mag_78k``, ``vector_phase_78k``, ``vector_mag_1m25``
+   * - 12
+     - Whole-macro transients with the logic through d_cosim: ck periods one clk
+       short and "time is behind vtime" in the log, so the figures did not count.
+     - high
+     - kakvec_ctrl is synthesised by Yosys into generic gates that run as XSPICE
+       digital cells, whose state backs up with a rejected step. Every whole-macro
+       bench counts the clk cycles of each ck period in its windows and checks
+       its log, and prints no figure otherwise.
+     - every top and vector bench and ``startup``; ``top_78k`` at test phases of
+       120 and 250 degrees
+   * - 13
+     - booster_loop measured a hand copy of the core with stale sizes.
+     - high
+     - The loop benches are command benches that split the loop's net in the
+       netlist that signoff hands them.
+     - ``ccii_loop``, ``cmfb_loop``, ``booster_loop``; ``core_booster`` in the
+       core's own configuration
+   * - 14
+     - startup could pass on a reference that never started or a loop stuck at a
+       rail.
+     - high
+     - settle_us is the whole run unless the final differential output is within
+       2 % of 40 times the input and the output common mode within 30 mV of
+       VDD/2.
+     - ``startup`` at every corner; 1 ms ramps at ss_cold and ff_hot
+   * - 15
+     - Loop benches printed 180 + phase at the first crossing whatever the DC sign.
+     - medium
+     - The printed margin is the worst over every crossing, and -180 when the DC
+       loop gain is negative or below 1.
+     - the three loop benches; a swapped OTA input in a copy printed -180
+   * - 16
+     - M33, M44 and the nfet cascode replica had their bodies at their sources,
+       which needs a deep n-well.
+     - medium
+     - Every nfet body in the core is at vssa.
+     - the headroom figures of the core at the corners and crossings (design
+       notes); LVS of the drawn core (*to come*)
+   * - 17
+     - The core netlist was written by a script, flat, with no dummy units.
+     - medium
+     - The core is hand-written SPICE with small subcircuits (resistor unit,
+       strings, pass gates, tap cell, booster swap, boosters) and its dummy units.
+     - LVS of the drawn core (*to come*)
+   * - 18
+     - gain_trimmed at ss_cold and 85 C read -0.56 % over ten samples, while the
+       same corner without mismatch moved -0.16 %.
+     - high
+     - Sensitivity runs show the copy pair as the mismatch that drifts. M1 and M2
+       are degenerated by seven resistor units and sized so that the gate keeps
+       the OTA in its range at ff_hot (design failures, Output pole and copy
+       drift).
+     - ``gain_trimmed`` with the untrimmed error printed
+

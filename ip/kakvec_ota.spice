@@ -7,12 +7,12 @@ Xmps1 tl ib vdda vdda sky130_fd_pr__pfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.58
 Xmps2 tr ib vdda vdda sky130_fd_pr__pfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * CASCODE BIAS
-Xmpbn vbn ib vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.6 uA into the cascode bias
-Xmnbn vbn vbn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long diode for 0.6 uA
-Xmnbp vcp vbn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copies 0.6 uA into the replica
+Xmpbn vbn ib vdda vdda sky130_fd_pr__pfet_01v8 w=7 l=4 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 0.6 uA into the cascode bias
+Xmnbn vbn vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=12 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ vdsat near 0.2 V keeps the copy saturated at 1.62 V
+Xmnbp vcp vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=12 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ copies 0.6 uA into the replica
 * The replica cascode sits one IR drop below vdda, so the fold sources get
 * about 0.2 V at every corner and the rest of the headroom goes to the cascode.
-Xrcp vdda rcp vssa sky130_fd_pr__res_high_po w=0.35 l=335 $ about 0.2 V drop at 0.6 uA
+Xrcp vdda rcp vssa sky130_fd_pr__res_high_po w=0.35 l=383 $ about 0.23 V drop at 0.6 uA
 Xmpbp vcp vcp rcp vdda sky130_fd_pr__pfet_01v8 w=3.5 l=1.5 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ cascode density at 0.6 uA
 
 * SWITCH REFERENCE

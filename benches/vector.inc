@@ -1,0 +1,41 @@
+* Whole-macro run from power-up in vector mode, the in-phase output and then the quadrature one
+
+.param chop=0 amp=10m phase=30 tramp=2u
+.param tper={4*div*tclk} fsig={1/tper} tref={trst+tclk}
+.param tquad={tref+(nsettle+nwin)*tper+tclk} tstop={tref+(nsettle+2*nwin+3)*tper}
+.csparam vdd={vdd} tmax={tper/50} div={div} fsig={fsig} amp={amp} phase={phase} trst={trst}
+.csparam nsettle={nsettle} nwin={nwin}
+
+* SUPPLY FROM POWER-UP
+vdda vdda 0 pwl(0 0 {tramp} {vdd})
+
+* SINE
+* t = 0 of the test phase is tref, the clk edge of the first sync after reset.
+vsp sp 0 sin({vcm} {amp/2} {fsig} 0 0 {phase-360*fsig*tref})
+vsn sn 0 sin({vcm} {-amp/2} {fsig} 0 0 {phase-360*fsig*tref})
+
+.tran {tper/50} {tstop} 0 {tper/50}
+
+.control
+set num_threads=1
+set numdgt=10
+save v(outp) v(outn) v(ck) v(sync)
+run
+
+* FOR THE POST SCRIPT
+set wr_singlescale
+set wr_vecnames
+wrdata macro_wave.txt v(outp) v(outn) v(ck) v(sync)
+let bench_tclk = tclk
+let bench_vdd = vdd
+let bench_vccd = vccd
+let bench_div = div
+let bench_fsig = fsig
+let bench_amp = amp
+let bench_phase = phase
+let bench_trst = trst
+let bench_nsettle = nsettle
+let bench_nwin = nwin
+let bench_tmax = tmax
+print bench_tclk bench_vdd bench_vccd bench_div bench_fsig bench_amp bench_phase bench_trst bench_nsettle bench_nwin bench_tmax > macro_params.txt
+.endc

@@ -21,49 +21,53 @@ The run is `make thresholds` (deck `benches/thresholds.sp`).
 
 ## Blocks as built
 
-Every block is hand-written SPICE in `ip/`, one block a file, except the core's netlist, which is written by its generator because of its resistor arrays. `kakvec_amp` wires the blocks with estimated wire loads (10 to 20 fF a net from a 150 um by 200 um floor plan). The logic `kakvec_ctrl` runs beside it in ngspice through d_cosim with Icarus.
+Every block is hand-written SPICE in `ip/`, one block a file. `kakvec_amp` wires the blocks with estimated wire loads (10 to 20 fF a net from a 150 um by 200 um floor plan).
 
 | block | what it is |
 |---|---|
 | kakvec_ota | folded cascode, lvt pairs in weak inversion, constant gm by current switching at VDD/2, regulated n cascodes |
 | kakvec_bias | weak-inversion beta multiplier (K = 8) for the OTA currents, started by a trickle from ibias, plain mirrors for the rest |
 | kakvec_cmfb | five-transistor amplifier with an lvt pair, VDD/2 from a 600 kOhm divider, output into a diode-connected nfet |
-| kakvec_core | M1 to M4 with cascodes, A_N and A_P boosters swapped by S3 and S4, S1 and S2, Miller Rc and Cc, Rz and Cz, the R1 and R2 arrays with their force, sense and tap switches |
+| kakvec_core | M1 to M4 with cascodes, A_N and A_P boosters swapped by S3 and S4, S1 and S2, Miller Rc and Cc, Rz and Cz, the R1 and R2 arrays with their force, sense and tap switches, dummy units |
 | kakvec_chop | S_IN, four lvt pass gates |
 | kakvec_clkdrv | make-before-break and break-before-make phases from two opposite RC delays sensed by lvt inverters |
 
-The core departs from the plan in these places:
-- A_N regulates each M22 source at the M11 source of the side whose M2 it serves, rather than at a fixed vrefn, so M2's drain follows M1's.
-- A_P senses through a pfet_01v8_lvt follower into an nfet_01v8_lvt pair, because a thick-oxide pfet pair left 0.13 V for its tail at ss_cold.
-- The CMFB diode mirrors into M4b at a quarter of its size, so the CMFB steers about 0.9 uA a side. At a one-to-one mirror the CMFB loop crossed over near 5.8 MHz, just above the boosters, with 22 degrees of margin.
-- M1 and M2 are 48/3.5. The first cut's 68/9.8 gave a 0.4 % copy sigma but about 6 pF on gl and gr, and a gain-40 f0 of 0.26 MHz. A quarter of the area at twice the W/L gives f0 near 3.1 MHz and lifts the M22 sources by 0.11 V at ss and 85 C. The copy sigma is about 0.9 % by estimate (0.66 % was measured at 34/4.9 on 150 mismatch runs of one pair); the production trim removes the static part.
-- The Miller network is split: 0.5 pF with 140 kOhm always, 3.9 pF with 19 kOhm switched in at gains 1 and 12, and a common-mode-only 29 pF with 0.5 kOhm on the centre of the R1 string.
-- M3, M4a and M4b run at twice the length of their first cut at the same W/L, for flicker noise.
+The core is built from small subcircuits: the resistor unit and strings of 3 to 10 units, four pass-gate sizes, a tap cell with its own select inverter, the booster swap (S3 or S4 for one booster) and the two boosters. It departs from the plan in these places:
+- Every resistor is one res_high_po unit of 2.85 by 2.8 um (463 Ohm). R1 is 6 units at gain 40 and R2 121 units a side at code 16, so R_out is about 60 kOhm and the output pole near 2.1 MHz with 1.24 pF.
+- M1 and M2 are 30/1.4 on seven units of source degeneration each. The copy pair is the mismatch whose drift with temperature limits the trimmed gain (design failures, Output pole and copy drift), and degeneration cuts it. W/L 21 keeps the M1 gate at 1.41 V at ff_hot, where the OTA output stage runs out of headroom above about 1.45 V.
+- A_N regulates each M22 source at the M11 source of the side whose M2 it serves, rather than at a fixed vrefn, so M2's drain follows M1's. A_P senses through a pfet_01v8_lvt follower into an nfet_01v8_lvt pair. Every nfet body is at vssa.
+- The CMFB diode mirrors into M4b at a quarter of its size, so the CMFB steers about 0.9 uA a side.
+- The Miller network is split: 0.25 pF with 140 kOhm always in, 3.9 pF with 19 kOhm switched in at gains 1 and 12, and a common-mode-only 29 pF with 0.5 kOhm on the centre of the R1 string. Above gain 1 Cz hangs on an always-off device, so it never loads the gate node.
+- R2 has 115 units from cm to the trim section a side, which puts the typical part near code 15 (ten samples at tt need codes 12 to 23).
 
-Block figures from the block benches, by hand at tt, ss_cold and ff_hot (schematic):
+## Crossings
 
-| block | figure | tt | ss_cold | ff_hot | bench |
-|---|---|---|---|---|---|
-| kakvec_ota | DC gain at the M1 gate level | 91.0 dB | 89.9 dB | 81.9 dB | ota.sp |
-| kakvec_ota | unity-gain frequency, phase margin | 11.0 MHz, 67 deg | 8.6 MHz, 69 deg | 13.6 MHz, 64 deg | ota.sp |
-| kakvec_ota | gm over the input range | 61 to 64 uS | 48 to 53 uS | 71 to 77 uS | ota.sp |
-| kakvec_bias | OTA current | 5.01 uA | 3.72 uA | 6.76 uA | bias.sp |
-| kakvec_cmfb | transconductance at VDD/2 | 88 uS | 92 uS | 81 uS | cmfb.sp |
-| kakvec_chop | largest Ron over the input range | 0.63 kOhm | 1.72 kOhm | 0.44 kOhm | chop.sp |
-| kakvec_clkdrv | S1 to S4 overlap | 3.2 to 3.4 ns | 4.3 to 4.5 ns | 2.6 to 2.7 ns | clkdrv.sp |
-| kakvec_clkdrv | S_IN gap | 3.2 to 3.3 ns | 4.2 to 4.6 ns | 2.6 to 2.7 ns | clkdrv.sp |
+Each block's shortest bench was run once at the crossings of the specification's ranges, with the header that signoff writes and the kit's corner files (hand runs, schematic). The core was not; it is on the pending list.
 
-These were taken on the first cut of each block. The row figures of the macro are in the README and come from the whole signoff run.
+| block | figure | budget | ss 85 C 1.62 V | ff -20 C 1.98 V | ss -20 C 1.62 V, passives low | ff 85 C 1.98 V, passives high | vccd 1.62 / vdda 1.98 | vccd 1.98 / vdda 1.62 | ff 85 C 1.62 V, low | ss -20 C 1.98 V, high |
+|---|---|---|---|---|---|---|---|---|---|---|
+| kakvec_ota | least DC gain over three input common modes | 80 dB | 88.0 | 91.3 | 87.4 | 81.4 | | | 80.7 | 93.7 |
+| kakvec_ota | gm spread over the input range | 20 % | 8.6 % | 6.4 % | 9.7 % | 6.3 % | | | 6.2 % | 6.7 % |
+| kakvec_ota | pair overlap | 100 mV | 217 | 147 | 186 | 245 | | | 248 | 147 |
+| kakvec_bias | OTA current | | 4.77 uA | 5.58 uA | 4.95 uA | 5.16 uA | | | 6.14 uA | 4.29 uA |
+| kakvec_cmfb | transconductance at VDD/2 | | 78 uS | 98 uS | 92 uS | 81 uS | | | 79 uS | 97 uS |
+| kakvec_chop | largest Ron | 2 kOhm | 1.11 | 0.39 | 1.75 | 0.44 | | | 0.67 | 0.63 |
+| kakvec_clkdrv | S1 to S4 overlap | 2 to 5 ns | 4.36 to 4.55 | 2.41 to 2.52 | 2.88 to 3.07 | 4.04 to 4.14 | 3.11 to 3.24 | 3.40 to 3.55 | 2.78 to 2.93 | 3.73 to 3.85 |
+| kakvec_clkdrv | S_IN gap | 2 to 5 ns | 4.29 to 4.55 | 2.38 to 2.49 | 2.85 to 3.17 | 3.98 to 4.07 | 3.07 to 3.20 | 3.33 to 3.58 | 2.72 to 2.90 | 3.70 to 3.85 |
+
+Only kakvec_clkdrv takes logic levels, so only it was run with vccd apart from vdda. The last two columns were added because the first cut of the OTA read 78.3 dB at ff, 85 C, 1.62 V with 0.5 V input common mode. Its 0.6 uA cascode-bias copy was out of saturation at every 1.62 V corner. Xmnbn and Xmnbp went to 1.5/12, Xmpbn to W = 7 and the replica resistor to l = 383, which gives the 80.7 dB above at 0.3 uA less OTA current. The OTA output margin at the M1 gate level stays under 100 mV at ss, -20 C (57 to 80 mV at the fold source) and at ff, 85 C with 0.5 V input (-15 to 12 mV at the degenerated mirror), while the gain still meets 80 dB there.
 
 ## Logic in the benches
 
-`rtl/kakvec_ctrl_cosim.sv` packs the pins into one input vector and two output vectors, because the Icarus shim in ngspice holds at most 32 bits a port. `make cosim` builds it twice: with Icarus for the logic's own bench (`benches/ctrl_cosim.sp`), and with Verilator (`ngspice vlnggen`) for the whole-macro benches, because the Icarus shim voids a run whenever ngspice rejects an analog step after the logic has advanced. The bench clock is an XSPICE digital oscillator, which adds no analog time point at its edges. The outputs reach the macro through dac_bridges with 1 ns edges, and the 0.4 ns delay of the d_cosim instance stands for the registers' clock-to-output time.
+The whole-macro benches run kakvec_ctrl as its Yosys gate netlist (`make logic` writes `build/ctrl/kakvec_ctrl.spice`), on XSPICE digital cells in `benches/gates.inc` whose pin order `benches/gates.il` fixes. XSPICE cells keep their state in event memory that ngspice backs up with a rejected step, which d_cosim could not. The bench clock is an XSPICE digital oscillator. The outputs reach the macro through dac_bridges with 1 ns edges at the vccd level. The Icarus build of the RTL still serves the logic's own bench (`benches/ctrl_cosim.sp`).
 
-The top benches take their phase reference from `sync` alone. They measure the time of the chosen `sync` rising edge, take the clk edge just before it as t = 0, and compare the measured phase with the input's phase at that edge.
+Every whole-macro bench has a post script that reads the run's log and data, counts the clk cycles of every ck period inside its windows, checks the log for "behind vtime" and "time reversal", and prints the figures only when all of that holds.
 
 ## Lock-in measurement
 
-The top benches run the lock-in mode of the plan: S_IN straight, S1 to S4 switching at the signal frequency, and the output averaged over whole ck periods (in-phase, then quadrature after `quad` is taken at a wrap). The specification's operation, 20 kHz chopping with a digital sine and cosine correlation of the output over whole chop periods, is not simulated yet. In that mode the signal crosses R2 at its own frequency, and half of R2 with the 1 pF load puts a pole near 965 kHz (near 643 kHz with 0.5 pF of strays), worth about 0.6 dB at 250 kHz and 4.3 dB at 1.25 MHz. The chopped-mode benches, and a budget for the output pole that scales R1 and R2 down together, are on the pending list.
+The top benches run the specification's operation: chop = 1, div = 125 (ck at 20 kHz), gain 40, code 16, and a 10 mV, 30 degree sine through the fixture's 1 kOhm a side. t0 is the clk edge on which `sync` rises at the start of the window. The post script correlates vd = v(outp) - v(outn) with sin and cos of 2 pi f (t - t0) over 32 chop periods at 78.125 kHz and 2 at 250 kHz and 1.25 MHz, so every window holds whole chop and signal periods. The in-phase reference is in phase with ck_i and the quadrature one leads it as ck_q does. The magnitude is judged against 40 A and the phase against the input's phase at t0.
+
+Vector mode (chop = 0, S1 to S4 switching at the signal frequency) keeps its own benches at 78.125 kHz and 1.25 MHz, with rows of our own in `signoff/kakvec.toml`.
 
 ## Simulation settings
 

@@ -41,6 +41,17 @@ Each entry is a failure met while designing, with its cause and its fix. The ent
 - **A 5 to 20 pF centre network** left the common-mode margin at 31 to 38 degrees, with its zero near 1 MHz. 29 pF with the 140 kOhm Rc on the 0.5 pF Cc brings it above 45.
 - **Supply figure counted the bench current.** The 5 uA ibias came from the vdda source, so the supply bench read 5 uA above the pin's own current. The bench current now has its own source.
 
+## Output pole and copy drift
+
+The figures in this section are from hand runs of an AC deck of the whole macro with its clocks held (differential source through the 1 kOhm fixture, 1 pF loads), which read within 0.1 dB and 0.1 degree of the lock-in figures on the first core: magnitude at 250 kHz and phase at 78.125 kHz against the 1 kHz gain. Sensitivities are from operating points in both chop states at ss, with a 1 mV source in series with one gate.
+
+- **Output pole at 754 kHz (first core).** R_out was 176 kOhm a side with 1.20 pF, so the 250 kHz figure read -0.66 dB at tt and -0.87 dB at ss_cold, and the 78.125 kHz phase -8.7 and -9.9 degrees. R_out is half of R2, so every resistor moved to one unit of a third the value (res_high_po 2.85 by 2.8 um, 463 Ohm), keeping R1, R2 and the trim taps as they were in units.
+- **Attempt 1 (rejected): the small unit with M1 and M2 at 30/1 on 14 units of degeneration.** R_out fell to 60.8 kOhm with 1.24 pF (2.11 MHz), but the CCII slowed: -1.40 dB at 250 kHz at tt and -2.05 dB at ss_cold, with a 0.42 MHz bandwidth. gm R1 fell fivefold, and the gate node still carried 1.9 pF, most of it Cz through its on keeper.
+- **Attempt 2 (kept): Cz parked by an off device above gain 1.** The keeper that held Cz at the gate level loaded the gate with 1 pF up to a few MHz. A keeper from Cz to vdda leaked through the off Cz switch at ff_hot and cost 1.6 % of gain, so Cz now hangs on an always-off nfet to the gate, which holds it at the gate level by leakage alone. The same fix on the first core gave -0.50 dB at tt. With attempt 1 it gave -0.34 dB and -5.8 degrees at tt, -0.57 dB and -7.5 degrees at ss_cold.
+- **Attempt 3 (kept): half the degeneration and half of Cc.** With the gate node light, Cc set the bandwidth. Seven units (50 mV) and Cc of 0.25 pF with the same 140 kOhm give -0.11 dB and -4.0 degrees at tt and -0.17 dB and -5.0 degrees at ss_cold (M1 42/1), with every CCII margin at 59 degrees or more at all gains and corners.
+- **Attempt 4 (kept): M1 and M2 at W/L 21 (30/1.4).** At 42/1 the M1 gate sat at 1.49 to 1.55 V at ff_hot, the OTA output stage lost its headroom (70 dB), and the static gain fell 0.38 % from ff, 27 C, 1.8 V to ff, 85 C, 1.98 V, so every ff_hot sample missed the trimmed row (-0.16 to -0.63 %). At 30/1.4 the gate sits at 1.41 V and that drift is -0.09 %, for -0.19 dB and -5.2 degrees at ss_cold.
+- **Which mismatch drives the trimmed gain (finding 18).** On the first core a 1 mV step on one M2 moved the gain by -0.265 % at 27 C and 0.035 % less at 85 C, an A_N offset by -0.02 %, and M3, M4, M22, A_P, the M11 bias and the OTA offset by under 0.001 % each. The static gain with no mismatch moved only +0.02 % from 27 C, 1.8 V to 85 C, 1.62 V, so the -0.16 % of the nominal part is dynamic (chop-edge loss). Forty fixed seeds gave a pair sigma of 1.05 mV for 48/3.5, 2.2 mV for 30/1 and 2.97 mV for 21/1, and 1.4 % for a pair of resistor units. The copy pair is therefore the mismatch that drifts. Degeneration cuts its sensitivity (-0.103 %/mV at 21/1 on seven units), but the smaller gate that the bandwidth needs gives most of it back.
+
 ## Rows still open
 
 - **Noise, attempt 1 (kept).** 81.3 nV/rtHz at ss_cold and 75.0 at tt against 80. The OTAs gave 64 nV/rtHz of it and the core's M3 and M4 sinks 48, mostly flicker. M3, M4a and their bias copies went to twice the length at the same W/L (M3 72/16, M4a 68/16, M4b 1/4). The noise is now 74.0 nV/rtHz at ss_cold, 69.4 at tt and 71.5 at ff_hot at gain 40 (hand runs of the noise bench). The CMFB loop margin fell from 59.7 to 56.6 degrees at tt through the larger M4b gate.
