@@ -1,6 +1,6 @@
 # Kakvec
 
-Kakvec is a chopped, current-mode instrumentation amplifier hard macro on SKY130 (sky130A, 1.8 V devices). It is the lock-in front end of a gas and impedance readout chip. Two second-generation current conveyors (CCIIs) copy the input difference across R1 and mirror that current into R2, so the differential gain is R2/R1 (1, 12, 20 or 40). The cascodes of the output mirrors are gain-boosted by simple differential pairs whose offset is chopped away by S3 and S4. Switch matrices around the mirrors make the macro a chopper amplifier for DC inputs or a square-wave demodulator for lock-in work. A small logic block divides the 10 MHz bench clock into the switching clock and decodes the static gain and trim pins. A 5-bit trim of R2 in 0.25 % steps is set in production by the procedure in `trim/trim.tcl`.
+Kakvec is a chopped, current-mode instrumentation amplifier hard macro on SKY130 (sky130A, 1.8 V devices). It is the lock-in front end of a gas and impedance readout chip. Two second-generation current conveyors (CCIIs) copy the input difference across R1 and mirror that current into R2, so the differential gain is R2/R1 (1, 12, 20 or 40). The cascodes of the output mirrors are gain-boosted by simple differential pairs whose offset is chopped away by S3 and S4. Switch matrices around the mirrors chop the signal at 20 kHz, so a sine passes through at its own frequency to a digital lock-in on the output. The same matrices can also demodulate in the amplifier (vector mode). A small logic block divides the 10 MHz bench clock into the switching clock and decodes the static gain and trim pins. A 5-bit trim of R2 in 0.25 % steps is set in production by the procedure in `trim/trim.tcl`.
 
 ```
  inp --[S_IN]-- yl -->(-)OTA_L--gl--+                      +--< R2 taps --> outp (1 pF)
@@ -35,41 +35,45 @@ div, quad and chop are taken at the counter's wrap. After reset the first clk ed
 
 ## Results
 
-Every figure below is from one whole `signoff run signoff/kakvec.toml` on the schematic (no layout exists yet), at tt, ss_cold (ss, 1.62 V, -20 C) and ff_hot (ff, 1.98 V, 85 C). The worst corner is given.
+Every figure below is from one whole `signoff run signoff/kakvec.toml` in a clean clone (the CI run of the second-cut core), on the schematic (no layout exists yet), at tt, ss_cold (ss, 1.62 V, -20 C) and ff_hot (ff, 1.98 V, 85 C). The worst corner is given. Rows that name a frequency run in lock-in mode (chop = 1, 20 kHz, digital correlation of the output over whole chop periods) unless the row says vector mode.
 
 | row | limit | figure | bench | worst at | status |
 |---|---|---|---|---|---|
-| demodulated magnitude error, 250 kHz | within 1 dB | -0.29 dB | top_250k | ss_cold | met |
-| demodulated phase error, 78.125 kHz | within 10 deg | -3.6 deg | top_78k | ss_cold | met |
-| trimmed gain error, 10 samples, -20 C and 85 C | within 0.3 % | -0.56 % | trim | ss_cold, 85 C | missed |
-| untrimmed gain error (printed) | none | -2.24 to +0.89 % | trim | | |
-| chopped offset, mean + 3 sigma, 30 samples | 100 uV | 3.8 uV | offset | tt | met |
-| output change over input common mode | 1 % | 0.09 % | cm_sweep | ff_hot | met |
-| input-referred noise at 10 kHz (estimate) | 80 nV/rtHz | 74.5 nV/rtHz | noise | ss_cold | met |
-| analog supply current | 180 uA | 168.0 uA | supply | tt | met |
-| magnitude error, 1.25 MHz (stretch) | within 3 dB | -2.36 dB | top_1m25 | ff_hot | met |
-| offset drift, 10 samples (stretch) | 1 uV/C | 0.015 uV/C | drift | tt | met |
-| whole circuit at 78.125 kHz, tt | within 1 dB | 0.009 dB | top_78k | tt | met |
-| whole circuit at 78.125 kHz, every corner | within 1 dB | -0.04 dB | top_78k | ss_cold | met |
-| start-up after a 10 us ramp | 100 us | 3.7 us | startup | ss_cold | met |
-| CCII loop phase margin, gains 1 to 40 | 45 deg | 57.8 deg | ccii_loop | ss_cold, gain 20 | met |
-| CMFB loop phase margin | 45 deg | 56.3 deg | cmfb_loop | ff_hot | met |
-| A_N booster phase margin | 45 deg | 77.0 deg | booster_loop | ff_hot | met |
-| A_P booster phase margin | 45 deg | 66.8 deg | booster_loop | ff_hot | met |
+| demodulated magnitude error, 250 kHz | within 1 dB | -0.166 dB | top_250k | ss_cold | met |
+| demodulated phase error, 78.125 kHz | within 10 deg | -5.09 deg | top_78k | ss_cold | met |
+| trimmed gain error, 10 samples, -20 C and 85 C | within 0.3 % | -0.456 % | trim | ss_cold, -20 C | missed (5 of 60) |
+| untrimmed gain error (printed) | none | -1.78 to +1.06 % | trim | | |
+| chopped offset, mean + 3 sigma, 30 samples | 100 uV | -2.3 uV | offset | tt | met |
+| output change over input common mode | 1 % | 0.072 % | cm_sweep | ff_hot | met |
+| input-referred noise at 10 kHz (estimate) | 80 nV/rtHz | 67.5 nV/rtHz | noise | ss_cold | met |
+| analog supply current | 180 uA | 167.3 uA | supply | tt | met |
+| magnitude error, 1.25 MHz (stretch) | within 3 dB | -3.52 dB | top_1m25 | ss_cold | missed |
+| offset drift, 10 samples (stretch) | 1 uV/C | -0.011 uV/C | drift | tt | met |
+| whole circuit at 78.125 kHz, tt | within 1 dB | 0.007 dB | top_78k | tt | met |
+| whole circuit at 78.125 kHz, every corner | within 1 dB | 0.007 dB | top_78k | tt | met |
+| start-up after a 10 us ramp | 100 us | 3.8 us | startup | ss_cold | met |
+| CCII loop phase margin, gains 1 to 40 | 45 deg | 62.4 deg | ccii_loop | ss_cold, gain 20 | met |
+| CMFB loop phase margin | 45 deg | 59.7 deg | cmfb_loop | ff_hot | met |
+| A_N booster phase margin | 45 deg | 77.6 deg | booster_loop | ff_hot | met |
+| A_P booster phase margin | 45 deg | 64.7 deg | booster_loop | ff_hot | met |
+| vector mode, magnitude error at 78.125 kHz (own row) | within 1 dB | 0.056 dB | vector_78k | tt | met |
+| vector mode, phase error at 78.125 kHz (own row) | within 10 deg | -2.39 deg | vector_78k | ss_cold | met |
+| vector mode, magnitude error at 1.25 MHz (own row, stretch) | within 3 dB | -1.67 dB | vector_1m25 | ss_cold | met |
+| core alone, smaller booster margin (`signoff/kakvec_core.toml`) | 45 deg | 64.7 deg | core_booster | ff_hot | met on the schematic, pending the layout |
 
-The noise figure is an estimate from `.noise` of the circuit with its switches held, because ngspice has no periodic noise analysis and its devices are silent in a transient. The real-number model, the logic's bench, reset test and flow, the core layout, the trim procedure's tests, the datasheet and the planted faults are not built yet. They stand in `signoff/pending` with every unmet row.
+The noise figure is an estimate from `.noise` of the circuit with its switches held, because ngspice has no periodic noise analysis and its devices are silent in a transient. Every whole-macro figure counts only because its bench counted the clk cycles of every ck period in its windows and found no rejected-step message in its log. The run took 11.4 minutes and 76 CPU-minutes on 8 cores. The core layout, the real-number model, the logic's bench, reset test and flow, the trim procedure's tests, the datasheet and the planted faults are not built yet. They stand in `signoff/pending` with every unmet row.
 
 ## Running it
 
-The project needs ngspice 45 with its XSPICE code models, `ivlng.vpi` and `vlnggen` (d_cosim), Icarus Verilog 13, Verilator 5, Tcl 8.6, Python 3, the sky130A PDK under `PDK_ROOT`, and the `signoff` command. `signoff` is the project's sign-off tool. Its last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list in `signoff/pending`.
+The project needs ngspice 45 with its XSPICE code models and `ivlng.vpi` (d_cosim), Yosys with `read_slang`, Icarus Verilog 13, Tcl 8.6, Python 3, the sky130A PDK under `PDK_ROOT`, and the `signoff` command. `signoff` is the project's sign-off tool. Its last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list in `signoff/pending`.
 
 | command | what it does |
 |---|---|
-| `make demo` | builds the logic and runs the whole macro demodulating at 78.125 kHz at tt, printing I, Q, magnitude and phase |
-| `make test` | builds everything, checks the generated core netlist against its generator, and runs `signoff run` on each configuration in `signoff/` (the CI test command) |
+| `make demo` | builds the logic and runs the whole macro in lock-in mode at 78.125 kHz at tt, printing I, Q, magnitude and phase |
+| `make test` | builds the logic and runs `signoff run` on each configuration in `signoff/` (the CI test command) |
 | `make thresholds` | the one-device threshold table of the design notes |
 
-`.ci/run` installs the Debian packages it uses and runs `make test`. The last whole run took about 8 minutes on 8 cores. `make demo` prints `i_mv`, `q_mv`, `mag_mv` and `phase_deg` for a 10 mV, 30 degree input (ideal magnitude 254.6 mV), with the errors against them.
+`.ci/run` installs the Debian packages it uses and runs `make test`. `make demo` prints `i_mv`, `q_mv`, `mag_mv` and `phase_deg` for a 10 mV, 30 degree input (ideal magnitude 400 mV), with the errors against them.
 
 The block benches `ota.sp`, `bias.sp`, `cmfb.sp`, `core.sp`, `chop.sp`, `clkdrv.sp` and `ctrl_cosim.sp` are run by hand with a header that loads the models at a corner; `ctrl_cosim.sp` builds its own Icarus model.
 
