@@ -22,6 +22,7 @@ Each entry is a failure met while designing, with its cause and its fix. The ent
 - **OTA gm spread 40 %** across the input range, because the n pair has more gm than the p pair at equal current. The n tail is mirrored at 0.72.
 - **OTA phase margin 32 degrees with the n pair on.** Only 1.25 uA was left in the top cascode. The fold sources were raised to 6.25 uA.
 - **Bias reference stayed off** on the supply ramp at tt and ss without help. About 0.13 uA of ibias is pulled out of its pfet diode.
+- **OTA gain 78.3 dB at ff, 85 C, 1.62 V, passives low, 0.5 V input common mode.** The 0.6 uA cascode-bias copy (Xmnbp, 0.42/12) was out of saturation at every 1.62 V corner, so the fold sources got 0.23 V instead of 0.28 V. Xmnbn and Xmnbp went to 1.5/12, Xmpbn to W = 7 and the replica resistor to l = 383: 80.7 dB there, 0.3 uA less OTA current (crossing runs of ota.sp).
 - **CMFB loop phase margin 22 degrees** at tt (crossover 5.8 MHz, just above the boosters' unity-gain frequency). The CMFB diode mirrors into M4b at a quarter (W = 0.5 against 2), so the CMFB steers about 0.9 uA a side and M4a carries the rest. The margin is now 60 degrees at tt.
 
 ## Core
@@ -51,6 +52,8 @@ The figures in this section are from hand runs of an AC deck of the whole macro 
 - **Attempt 3 (kept): half the degeneration and half of Cc.** With the gate node light, Cc set the bandwidth. Seven units (50 mV) and Cc of 0.25 pF with the same 140 kOhm give -0.11 dB and -4.0 degrees at tt and -0.17 dB and -5.0 degrees at ss_cold (M1 42/1), with every CCII margin at 59 degrees or more at all gains and corners.
 - **Attempt 4 (kept): M1 and M2 at W/L 21 (30/1.4).** At 42/1 the M1 gate sat at 1.49 to 1.55 V at ff_hot, the OTA output stage lost its headroom (70 dB), and the static gain fell 0.38 % from ff, 27 C, 1.8 V to ff, 85 C, 1.98 V, so every ff_hot sample missed the trimmed row (-0.16 to -0.63 %). At 30/1.4 the gate sits at 1.41 V and that drift is -0.09 %, for -0.19 dB and -5.2 degrees at ss_cold.
 - **Which mismatch drives the trimmed gain (finding 18).** On the first core a 1 mV step on one M2 moved the gain by -0.265 % at 27 C and 0.035 % less at 85 C, an A_N offset by -0.02 %, and M3, M4, M22, A_P, the M11 bias and the OTA offset by under 0.001 % each. The static gain with no mismatch moved only +0.02 % from 27 C, 1.8 V to 85 C, 1.62 V, so the -0.16 % of the nominal part is dynamic (chop-edge loss). Forty fixed seeds gave a pair sigma of 1.05 mV for 48/3.5, 2.2 mV for 30/1 and 2.97 mV for 21/1, and 1.4 % for a pair of resistor units. The copy pair is therefore the mismatch that drifts. Degeneration cuts its sensitivity (-0.103 %/mV at 21/1 on seven units), but the smaller gate that the bandwidth needs gives most of it back.
+- **Trimmed gain on the second cut, attempt 4 of that row (M1 and M2 42/1, kept only until attempt 5).** Ten samples a corner (signoff sim): met at tt (-0.26 to +0.18 %), -0.42 % at ss_cold and -20 C (3 of 20 outside), and -0.16 to -0.63 % at ff_hot and 85 C (7 of 20), where the static gain fell 0.38 % with no mismatch.
+- **Trimmed gain, attempt 5 (kept): 30/1.4 on seven units.** tt -0.12 to +0.16 %, ss_cold -0.456 % at -20 C (3 of 20 outside), ff_hot +0.350 % at -20 C (2 of 20), untrimmed -1.78 to +1.06 % (the CI run). The ff_hot drift is gone. What remains is the copy pair's drift at -20 C on a few samples (the 21/1 to 30/1.4 pair sigma is about twice that of 48/3.5) and the chop-edge loss, since tau0 - tauz is still 76 ns at tt against the plan's 40 ns. The next step is a larger copy area at the same W/L with the gate capacitance paid back by the OTA, or more degeneration once the M1 stack has the headroom.
 
 ## Rows still open
 
@@ -67,3 +70,7 @@ The figures in this section are from hand runs of an AC deck of the whole macro 
 - **Vectors across plots.** After a second analysis, vectors of the first plot were out of reach (`max` also clashes with the kit's two-argument function). The benches print a figure in the plot where it is made, or carry it in a `set` variable.
 - **Start-up never settled by a filtered output.** Each chop edge dips the output by several percent even after a 2 us filter, so a band on the filtered output was never met. The bench now takes the chop-period average for every start time, which the repeating edge transients leave flat.
 - **`alterparam` with `reset` fails on the kit's models** (`swx_nrds` undefined). The trim search alters the select and input sources instead, which keeps the mismatch sample.
+- **A_P margin overstated by a hand copy.** booster_loop.sp copied one side of the core with stale sizes and gave 68.5 degrees at tt and 66.8 at ff_hot. Broken in the core that signoff hands the bench, the same cells give 66.6 and 64.6. The loop benches now split the loop's net in the handed netlist (finding 13).
+- **CCII f0 misread.** The old ccii_loop printed the unity-gain frequency of the left loop, broken alone, as f0 (3.2 MHz on the first core). The CCII current transfer gives f0 of 1.5 MHz and tau0 - tauz of 99 ns on the first core, and 2.0 MHz and 76 ns at tt on the second. ccii_loop now prints both from the transfer.
+- **DC loop gain read at 10 Hz.** At gain 1 that understated the loop gain by 14.7 dB. The loop sweeps now start at 0.1 Hz and check that the phase there lies near the real axis before the sign is read.
+- **wrdata files in the project root.** A command bench starts in the project root, so relative output paths landed there. The loop benches run ngspice in $SIGNOFF_DIR.
