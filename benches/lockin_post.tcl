@@ -10,21 +10,11 @@ proc lockin {folder} {
     set periods [window_periods $run $t0 [expr {$t0 + $span}] [dict get $run bench_nwin]]
 
     lassign [correlate [dict get $run times] [dict get $run vd] [dict get $run bench_fsig] $t0 $span] i q
-    set magnitude [expr {hypot($i, $q)}]
-    set phase [degrees $q $i]
-    set expected [input_phase $run $t0]
-    return [dict create \
-        i_mv [expr {1e3 * $i}] \
-        q_mv [expr {1e3 * $q}] \
-        mag_mv [expr {1e3 * $magnitude}] \
-        phase_deg $phase \
-        expected_deg $expected \
-        mag_err_db [expr {20.0 * log10($magnitude / (40.0 * [dict get $run bench_amp]))}] \
-        phase_err_deg [wrap_degrees [expr {$phase - $expected}]] \
-        t_start_us [expr {1e6 * $t0}] \
-        t_end_us [expr {1e6 * ($t0 + $span)}] \
-        points [dict get $run points] \
-        ck_periods $periods]
+    set result [demodulated $run $i $q [expr {40.0 * [dict get $run bench_amp]}] [input_phase $run $t0]]
+    dict set result t_start_us [expr {1e6 * $t0}]
+    dict set result t_end_us [expr {1e6 * ($t0 + $span)}]
+    dict set result ck_periods $periods
+    return $result
 }
 
 if {[file tail $argv0] eq [file tail [info script]]} {

@@ -274,6 +274,21 @@ namespace eval ::kakvec::measure {
         return $angle
     }
 
+    # I and Q in volts, judged against the ideal magnitude and the input's phase
+    proc demodulated {run i q ideal expected} {
+        set magnitude [expr {hypot($i, $q)}]
+        set phase [degrees $q $i]
+        return [dict create \
+            i_mv [expr {1e3 * $i}] \
+            q_mv [expr {1e3 * $q}] \
+            mag_mv [expr {1e3 * $magnitude}] \
+            phase_deg $phase \
+            expected_deg $expected \
+            mag_err_db [expr {20.0 * log10($magnitude / $ideal)}] \
+            phase_err_deg [wrap_degrees [expr {$phase - $expected}]] \
+            points [dict get $run points]]
+    }
+
     proc degrees {y x} {
         return [expr {atan2($y, $x) * 180.0 / acos(-1)}]
     }

@@ -19,24 +19,14 @@ proc vector {folder} {
 
     set i [average [dict get $run times] [dict get $run vd] $ti [expr {$ti + $span}]]
     set q [average [dict get $run times] [dict get $run vd] $tq [expr {$tq + $span}]]
-    set magnitude [expr {hypot($i, $q)}]
     set ideal [expr {2.0 / acos(-1) * 40.0 * [dict get $run bench_amp]}]
-    set phase [degrees $q $i]
-    set expected [input_phase $run $ti]
-    return [dict create \
-        i_mv [expr {1e3 * $i}] \
-        q_mv [expr {1e3 * $q}] \
-        mag_mv [expr {1e3 * $magnitude}] \
-        phase_deg $phase \
-        expected_deg $expected \
-        mag_err_db [expr {20.0 * log10($magnitude / $ideal)}] \
-        phase_err_deg [wrap_degrees [expr {$phase - $expected}]] \
-        i_start_us [expr {1e6 * $ti}] \
-        i_end_us [expr {1e6 * ($ti + $span)}] \
-        q_start_us [expr {1e6 * $tq}] \
-        q_end_us [expr {1e6 * ($tq + $span)}] \
-        points [dict get $run points] \
-        ck_periods $periods]
+    set result [demodulated $run $i $q $ideal [input_phase $run $ti]]
+    dict set result i_start_us [expr {1e6 * $ti}]
+    dict set result i_end_us [expr {1e6 * ($ti + $span)}]
+    dict set result q_start_us [expr {1e6 * $tq}]
+    dict set result q_end_us [expr {1e6 * ($tq + $span)}]
+    dict set result ck_periods $periods
+    return $result
 }
 
 if {[file tail $argv0] eq [file tail [info script]]} {
