@@ -180,7 +180,8 @@ Review of the first build
      - settle_us is the whole run unless the final differential output is within
        2 % of 40 times the input and the output common mode within 30 mV of
        VDD/2.
-     - ``startup`` at every corner; 1 ms ramps at ss_cold and ff_hot
+     - ``startup`` at every corner; 1 ms ramps at ss_cold and ff_hot (hand
+       runs on the 42/1 cut of the core, both settled within the bands)
    * - 15
      - Loop benches printed 180 + phase at the first crossing whatever the DC sign.
      - medium

@@ -6,11 +6,16 @@ Each entry is a failure met while designing, with its cause and its fix. The ent
 
 - **d_cosim output wider than 32 bits.** A 39-bit output vector crashed ngspice and a 33-bit one hung it. The Icarus shim holds one 32-bit word a port. The wrapper now has two output vectors (`dout[6:0]` and `tsel[31:0]`) and one input vector.
 - **Bridge width mismatch.** An adc_bridge with 18 inputs and 17 outputs crashed with no message. The vector lengths now match.
-- **Missing .vvp runs on silently.** ngspice only prints "Unable to open input file" and runs with every logic output at 0. The logic is built by `make cosim`, and the benches measure from impossible start values, so a dead logic block shows in the figures.
+- **Missing .vvp runs on silently.** ngspice only prints "Unable to open input file" and runs with every logic output at 0. The logic is built by `make logic`, and the benches measure from impossible start values, so a dead logic block shows in the figures.
 - **Clock driver leakage at ff_hot.** pfet_01v8 at L = 0.15 um leaked about 1 uA. Logic pfets are now L = 0.25 um, and the lvt sense pfet L = 1 um.
 - **Clock driver gap spread.** One RC stage with standard inverters gave a 1.94 ratio between ss_cold and ff_hot gaps. Two opposite-moving RC sections with lvt sense inverters bring it to 1.69.
 - **Edge times off by 0.4 ns** at the default reltol. `benches/clkdrv.sp` runs at reltol = 1e-4.
 - **Time reversal in the Icarus shim.** Whole-macro transients reported "Error: time reversal ... in Icarus Shim VPI" whenever ngspice rejected an analog step after the logic had advanced to a clk event. Icarus cannot step back, and the message voids the run. We tried three fixes, each on `top_78k` and `startup` at tt: reset released 10 us after the ramp (the message moved to later ck edges), Gear integration with `itl4 = 100` (clean in `startup`, message at 134.9 us in `top_78k`), and a 100 ns Verilog time unit, which raises the shim's tolerance but stopped the logic. The whole-macro benches now run the same wrapper built by Verilator through d_cosim, which has no such check. The Icarus build still serves the logic's own bench.
+
+- **Gate netlist pin order guessed.** Without blackbox cells Yosys's write_spice guessed the port order and wrote `__NOT_` as (Y, A). `benches/gates.il` declares each generic cell with a fixed order.
+- **Undriven constant nets.** Unused counter bits came out as buffers driven from a net that nothing drives. `splitnets` and `opt_clean -purge` remove them, and the build stops on any constant net or on a cell that `benches/gates.inc` lacks.
+- **Vector quadrature window without its last ck edge.** ck_q rises three quarters of a period after sync, so the run ended before the edge that closes the window and the post script printed nothing. The vector benches run one more period.
+- **Start-up figure refused.** A settle time of 0.0048 us at ff_hot looked to signoff like a missing unit prefix. The startup bench lists settle_us as printed.
 
 ## OTA, bias and CMFB
 
@@ -51,6 +56,7 @@ The figures in this section are from hand runs of an AC deck of the whole macro 
 - **Attempt 2 (kept): Cz parked by an off device above gain 1.** The keeper that held Cz at the gate level loaded the gate with 1 pF up to a few MHz. A keeper from Cz to vdda leaked through the off Cz switch at ff_hot and cost 1.6 % of gain, so Cz now hangs on an always-off nfet to the gate, which holds it at the gate level by leakage alone. The same fix on the first core gave -0.50 dB at tt. With attempt 1 it gave -0.34 dB and -5.8 degrees at tt, -0.57 dB and -7.5 degrees at ss_cold.
 - **Attempt 3 (kept): half the degeneration and half of Cc.** With the gate node light, Cc set the bandwidth. Seven units (50 mV) and Cc of 0.25 pF with the same 140 kOhm give -0.11 dB and -4.0 degrees at tt and -0.17 dB and -5.0 degrees at ss_cold (M1 42/1), with every CCII margin at 59 degrees or more at all gains and corners.
 - **Attempt 4 (kept): M1 and M2 at W/L 21 (30/1.4).** At 42/1 the M1 gate sat at 1.49 to 1.55 V at ff_hot, the OTA output stage lost its headroom (70 dB), and the static gain fell 0.38 % from ff, 27 C, 1.8 V to ff, 85 C, 1.98 V, so every ff_hot sample missed the trimmed row (-0.16 to -0.63 %). At 30/1.4 the gate sits at 1.41 V and that drift is -0.09 %, for -0.19 dB and -5.2 degrees at ss_cold.
+- **Headroom at full swing on the second cut (open).** Operating points of the whole macro at +-20 mV in (+-0.8 V out), both chop states and both ends of the input common mode: M1 and M2 keep 4 to 15 mV of Vds - Vdsat at every corner, and M22 on the high Z side is 10 mV into triode at ss_cold and 187 mV at ss, 85 C, 1.62 V. The M11 source moves about 40 mV with the input common mode through M11's output conductance, and S1 and Mdp drop 38 mV each. The gain at full swing moves by under 0.13 % against +-1 mV. In hand runs, S1 and Mdp at 12/0.35, M22 at 120/0.5, M11 at 240/1 (Mcr 40/1) and Mtop at 2/1.4 give M1, M2 and M22 22 mV or more everywhere but ss, 85 C, 1.62 V, where Z reaches 1.23 V and M22 stays 83 mV short. Not applied yet: the loop margins must be run on it first.
 - **Which mismatch drives the trimmed gain (finding 18).** On the first core a 1 mV step on one M2 moved the gain by -0.265 % at 27 C and 0.035 % less at 85 C, an A_N offset by -0.02 %, and M3, M4, M22, A_P, the M11 bias and the OTA offset by under 0.001 % each. The static gain with no mismatch moved only +0.02 % from 27 C, 1.8 V to 85 C, 1.62 V, so the -0.16 % of the nominal part is dynamic (chop-edge loss). Forty fixed seeds gave a pair sigma of 1.05 mV for 48/3.5, 2.2 mV for 30/1 and 2.97 mV for 21/1, and 1.4 % for a pair of resistor units. The copy pair is therefore the mismatch that drifts. Degeneration cuts its sensitivity (-0.103 %/mV at 21/1 on seven units), but the smaller gate that the bandwidth needs gives most of it back.
 - **Trimmed gain on the second cut, attempt 4 of that row (M1 and M2 42/1, kept only until attempt 5).** Ten samples a corner (signoff sim): met at tt (-0.26 to +0.18 %), -0.42 % at ss_cold and -20 C (3 of 20 outside), and -0.16 to -0.63 % at ff_hot and 85 C (7 of 20), where the static gain fell 0.38 % with no mismatch.
 - **Trimmed gain, attempt 5 (kept): 30/1.4 on seven units.** tt -0.12 to +0.16 %, ss_cold -0.456 % at -20 C (3 of 20 outside), ff_hot +0.350 % at -20 C (2 of 20), untrimmed -1.78 to +1.06 % (the CI run). The ff_hot drift is gone. What remains is the copy pair's drift at -20 C on a few samples (the 21/1 to 30/1.4 pair sigma is about twice that of 48/3.5) and the chop-edge loss, since tau0 - tauz is still 76 ns at tt against the plan's 40 ns. The next step is a larger copy area at the same W/L with the gate capacitance paid back by the OTA, or more degeneration once the M1 stack has the headroom.
