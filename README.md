@@ -61,7 +61,7 @@ Every figure below is from one whole `signoff run signoff/kakvec.toml` in a clea
 | vector mode, magnitude error at 1.25 MHz (own row, stretch) | within 3 dB | -1.67 dB | vector_1m25 | ss_cold | met |
 | core alone, smaller booster margin (`signoff/kakvec_core.toml`) | 45 deg | 64.7 deg | core_booster | ff_hot | met on the schematic, pending the layout |
 
-The noise figure is an estimate from `.noise` of the circuit with its switches held, because ngspice has no periodic noise analysis and its devices are silent in a transient. Every whole-macro figure counts only because its bench counted the clk cycles of every ck period in its windows and found no rejected-step message in its log. The run took 11.4 minutes and 76 CPU-minutes on 8 cores. The core layout, the real-number model, the logic's bench, reset test and flow, the trim procedure's tests, the datasheet and the planted faults are not built yet. They stand in `signoff/pending` with every unmet row.
+The noise figure is an estimate from `.noise` of the circuit with its switches held, because ngspice has no periodic noise analysis and its devices are silent in a transient. Every whole-macro figure counts only because its bench counted the clk cycles of every ck period in its windows and found no rejected-step message in its log. The final CI run took 11.6 minutes and 78 CPU-minutes on 8 cores. The core layout, the real-number model, the logic's bench, reset test and flow, the trim procedure's tests, the datasheet and the planted faults are not built yet. They stand in `signoff/pending` with every unmet row.
 
 ## Running it
 

@@ -73,4 +73,5 @@ Vector mode (chop = 0, S1 to S4 switching at the signal frequency) keeps its own
 
 - Every ngspice run uses one thread.
 - Chopped DC benches use a 200 ns maximum step. Against 20 ns the averaged outputs agree within 2e-5 relative, with a fifth of the time points.
-- The lock-in benches use a maximum step of a fiftieth of the signal period, and the start-up bench 50 ns.
+- The lock-in benches use a maximum step of 80 ns at 78.125 kHz, 20 ns at 250 kHz and 10 ns at 1.25 MHz. Halving it at 78.125 kHz moved the magnitude by 0.0008 dB and the phase by 0.0005 degree (hand run at tt). The vector benches use a fiftieth of the signal period.
+- The start-up bench uses 50 ns.
