@@ -2,9 +2,9 @@ SHELL := /bin/bash
 KIT := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 BUILD := build
 
-.PHONY: all logic demo test thresholds clean
+.PHONY: all logic layout layout-png demo test thresholds clean
 
-all: logic
+all: logic layout
 
 # LOGIC
 # The gate netlist runs the whole-macro benches as XSPICE cells. The Icarus build
@@ -27,13 +27,31 @@ $(BUILD)/ctrl/kakvec_ctrl_cosim.vvp: rtl/kakvec_ctrl.sv rtl/kakvec_ctrl_cosim.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s kakvec_ctrl_cosim rtl/kakvec_ctrl_cosim.sv rtl/kakvec_ctrl.sv
 
+# LAYOUT
+# The core's Magic script writes its cells and GDS under build/layout. A Tcl error stops
+# Magic before the GDS is written, which fails the target.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(BUILD)/layout/kakvec_core.gds
+
+$(BUILD)/layout/kakvec_core.gds: $(wildcard layout/*.tcl)
+	rm -rf $(@D)
+	mkdir -p $(@D)
+	cd $(@D) && KAKVEC_LAYOUT=$(abspath $(@D)) magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  $(abspath layout/kakvec_core.tcl) < /dev/null > magic.log 2>&1 || true
+	test -s $@ || { tail -n 20 $(@D)/magic.log; echo "kakvec_core: no GDS written"; exit 1; }
+
+# The committed picture of the layout is made here.
+layout-png: $(BUILD)/layout/kakvec_core.gds
+	$(PYTHON_EXE) layout/render.py $< doc/kakvec_core_layout.png 600
+
 # MAIN JOB
 demo: logic
 	signoff sim signoff/kakvec.toml top_78k --corner tt > $(BUILD)/demo.log
 	tr ',' '\n' < $(BUILD)/demo.log | sed -n 's/^ *\(top_78k tt: \)*\(i_mv\|q_mv\|mag_mv\|phase_deg\|mag_err_db\|phase_err_deg\)=/\2 = /p'
 
 # TESTS
-test: logic
+test: logic layout
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; \

@@ -2,7 +2,7 @@
 
 source [file join [file dirname [file normalize [info script]]] loops.tcl]
 namespace path ::kakvec::loop
-namespace upvar ::kakvec::loop amp_cell amp_cell core_cell core_cell amp_path amp_path sweep sweep
+namespace upvar ::kakvec::loop amp_cell amp_cell core_cell core_cell comp_cell comp_cell amp_path amp_path sweep sweep
 set ::kakvec::loop::bench ccii_loop
 
 # NETS AND DEVICES
@@ -29,7 +29,8 @@ set gain [expr {round($gain)}]
 set netlist [cards [read_text $env(SIGNOFF_NETLIST)]]
 set amp [cards [read_text [file join $::kakvec::loop::root ip $amp_cell.spice]]]
 set core [single_instance $amp $amp_cell $core_cell]
-set amp [split_net $amp $amp_cell $gate_net [list is_instance_of $core_cell]]
+# Cc and the gain-1 pole stay on the core side, so the loop is broken at the OTA output alone
+set amp [split_net $amp $amp_cell $gate_net [list is_instance_among [list $core_cell $comp_cell]]]
 
 # Z current senses, between the cascodes and the R2 side
 if {$gain == $transfer_gain} {

@@ -1,6 +1,7 @@
 kakvec_core CCII pair at gain 40, code 16: DC gain in both chop states and supply current
 
 .include ../ip/kakvec_core.spice
+.include ../ip/kakvec_comp.spice
 .include ../ip/kakvec_ota.spice
 .include ../ip/kakvec_cmfb.spice
 
@@ -31,11 +32,12 @@ rsn inn yr 1k
 * CCII PAIR
 xotal vdda 0 yl sl gl iotal kakvec_ota
 xotar vdda 0 yr sr gr iotar kakvec_ota
-xcore vcore 0 gl gr sl sr outp outn cm vcmfb ibn ibp c1 c1b c2 c2b gsel1 gsel12 gsel20 gsel40
+xcore vcore 0 gl gr g2l g2r xl xr r1mid sl sr outp outn cm vcmfb ibn ibp c1 c1b c2 c2b gsel1 gsel12 gsel20 gsel40
 + tsel0 tsel1 tsel2 tsel3 tsel4 tsel5 tsel6 tsel7 tsel8 tsel9 tsel10 tsel11 tsel12 tsel13 tsel14 tsel15
 + tsel16 tsel17 tsel18 tsel19 tsel20 tsel21 tsel22 tsel23 tsel24 tsel25 tsel26 tsel27 tsel28 tsel29 tsel30 tsel31
 + kakvec_core
 xcmfb vdda 0 cm vcmfb icmfb kakvec_cmfb
+xcomp vcore 0 xl xr gl gr g2l g2r r1mid gsel1 gsel12 kakvec_comp
 
 * LOADS
 clp outp 0 1p

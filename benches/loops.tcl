@@ -5,6 +5,7 @@ namespace eval ::kakvec::loop {
     variable failing_margin -180.0      ;# printed where no margin exists
     variable amp_cell kakvec_amp
     variable core_cell kakvec_core
+    variable comp_cell kakvec_comp
     variable amp_path xamp              ;# the macro's instance in macro.inc
 }
 
@@ -221,6 +222,10 @@ proc ::kakvec::loop::split_net {cards cell net test} {
 # Split tests
 proc ::kakvec::loop::is_instance_of {model one} {
     return [expr {[dict get $one kind] eq "x" && [dict get $one model] eq $model}]
+}
+
+proc ::kakvec::loop::is_instance_among {models one} {
+    return [expr {[dict get $one kind] eq "x" && [dict get $one model] in $models}]
 }
 
 proc ::kakvec::loop::touches_any {nets one} {

@@ -9,8 +9,11 @@ xotal vdda vssa yl sl gl ibl kakvec_ota
 xotar vdda vssa yr sr gr ibr kakvec_ota
 
 * CORE
-xcore vdda vssa gl gr sl sr outp outn cm vcmfb ibn ibp c1 c1b c2 c2b gsel1 gsel12 gsel20 gsel40
+xcore vdda vssa gl gr g2l g2r xl xr r1mid sl sr outp outn cm vcmfb ibn ibp c1 c1b c2 c2b gsel1 gsel12 gsel20 gsel40
 + tsel0 tsel1 tsel2 tsel3 tsel4 tsel5 tsel6 tsel7 tsel8 tsel9 tsel10 tsel11 tsel12 tsel13 tsel14 tsel15 tsel16 tsel17 tsel18 tsel19 tsel20 tsel21 tsel22 tsel23 tsel24 tsel25 tsel26 tsel27 tsel28 tsel29 tsel30 tsel31 kakvec_core
+
+* COMPENSATION
+xcomp vdda vssa xl xr gl gr g2l g2r r1mid gsel1 gsel12 kakvec_comp
 
 * COMMON-MODE FEEDBACK
 xcmfb vdda vssa cm vcmfb ibc kakvec_cmfb
@@ -22,23 +25,12 @@ xbias vdda vssa ibias ibl ibr ibn ibp ibc kakvec_bias
 xclk vdda vssa ck ckin c1 c1b c2 c2b i1 i1b i2 i2b kakvec_clkdrv
 
 * WIRE LOADS
-* Estimated from a 150 um x 200 um core with the OTAs beside it, about 0.1 fF/um of metal 2
+* The core is extracted, so only the chopper and OTA input nets keep an estimate, about
+* 0.1 fF/um of metal 2 over the 150 um between those blocks
 cw_yl yl vssa 15f
 cw_yr yr vssa 15f
-cw_sl sl vssa 10f
-cw_sr sr vssa 10f
-cw_gl gl vssa 10f
-cw_gr gr vssa 10f
-cw_cm cm vssa 5f
-cw_vcmfb vcmfb vssa 15f
-cw_c1 c1 vssa 20f
-cw_c1b c1b vssa 20f
-cw_c2 c2 vssa 20f
-cw_c2b c2b vssa 20f
 cw_i1 i1 vssa 10f
 cw_i1b i1b vssa 10f
 cw_i2 i2 vssa 10f
 cw_i2b i2b vssa 10f
-cw_outp outp vssa 10f
-cw_outn outn vssa 10f
 .ends

@@ -2,7 +2,7 @@
 * Every resistor of R1, R2, the tap strings and the degeneration is this one unit, because
 * the kit's head resistance has no temperature coefficient and the ratios must hold.
 .subckt kakvec_runit a b vssa
-Xr a b vssa sky130_fd_pr__res_high_po w=2.85 l=2.8 $ 463 Ohm, R1 of 2.8 kOhm at gain 40 for a 2 MHz output pole
+Xr a b vssa sky130_fd_pr__res_high_po_2p85 l=2.8 $ 448 Ohm, the kit's fixed-width device, R1 of 2.8 kOhm at gain 40 for a 2 MHz output pole
 .ends kakvec_runit
 
 .subckt kakvec_r3 a b vssa
@@ -41,16 +41,6 @@ X1 n1 b vssa kakvec_r5
 Xn a en b vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xp a enb b vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the n width for equal charge
 .ends kakvec_pass1
-
-.subckt kakvec_pass2 a b en enb vdda vssa
-Xn a en b vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xp a enb b vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-.ends kakvec_pass2
-
-.subckt kakvec_pass4 a b en enb vdda vssa
-Xn a en b vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xp a enb b vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-.ends kakvec_pass4
 
 .subckt kakvec_pass10 a b en enb vdda vssa
 Xn a en b vssa sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ force switch, carries the X current
@@ -106,7 +96,7 @@ Xd out gate_other c2 c2b vdda vssa kakvec_pass1
 .ends kakvec_swap_p
 
 * CORE
-.subckt kakvec_core vdda vssa gl gr sl sr outp outn cm vcmfb ibn ibp c1 c1b c2 c2b gsel1 gsel12 gsel20 gsel40
+.subckt kakvec_core vdda vssa gl gr g2l g2r xl xr r1mid sl sr outp outn cm vcmfb ibn ibp c1 c1b c2 c2b gsel1 gsel12 gsel20 gsel40
 + tsel0 tsel1 tsel2 tsel3 tsel4 tsel5 tsel6 tsel7 tsel8 tsel9 tsel10 tsel11 tsel12 tsel13 tsel14 tsel15
 + tsel16 tsel17 tsel18 tsel19 tsel20 tsel21 tsel22 tsel23 tsel24 tsel25 tsel26 tsel27 tsel28 tsel29 tsel30 tsel31
 
@@ -117,8 +107,8 @@ Xmpb ibp ibp vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 p
 * PFET CASCODE BIAS
 * Mtop and Mcr copy M1 with its degeneration and M11 at a sixth of the current, so the M1
 * drain tracks the gate level over corners and M1 stays out of triode.
-Xrtop vdda tops vssa sky130_fd_pr__res_high_po w=0.35 l=20.5 $ 19.5 kOhm, six times the M1 degeneration
-Xmtop m1rep vbpc tops vdda sky130_fd_pr__pfet_01v8_lvt w=2.86 l=1.4 ad=0.829 as=0.829 pd=6.3 ps=6.3 $ below the density match for M1 headroom
+Xrtop vdda tops vssa sky130_fd_pr__res_high_po_0p35 l=16.4 $ 19.5 kOhm, six times the M1 degeneration
+Xmtop m1rep vbpc tops vdda sky130_fd_pr__pfet_01v8_lvt w=2.86 l=1.4 ad=0.8294 as=0.8294 pd=6.3 ps=6.3 $ below the density match for M1 headroom
 Xmcr vbpc vbpc m1rep m1rep sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ M11 at a sixth of the current
 Xmcrs vbpc ibn vssa vssa sky130_fd_pr__nfet_01v8 w=12 l=16 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 2.5 uA
 
@@ -146,32 +136,32 @@ Xrs2r vdda m2sr vssa kakvec_r7
 Xm2r m2dr g2r m2sr vdda sky130_fd_pr__pfet_01v8_lvt w=30 l=1.4 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ copy of M1
 
 * X BRANCHES
-Xmdpl m1dl vssa csl vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the S1 drop
+Xmdpl m1dl vssa csl vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matches the S1 drop
 Xm11l xl vbpc csl csl sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ weak inversion
 Xm33l xl vbnc nsl vssa sky130_fd_pr__nfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ L=2 for X-side output resistance
 Xmdnl nsl vdda m3dl vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the S2 drop
 Xm3l m3dl ibn vssa vssa sky130_fd_pr__nfet_01v8 w=72 l=16 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ L=16 for flicker, 15 uA
-Xmdpr m1dr vssa csr vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the S1 drop
+Xmdpr m1dr vssa csr vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matches the S1 drop
 Xm11r xr vbpc csr csr sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ weak inversion
 Xm33r xr vbnc nsr vssa sky130_fd_pr__nfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ L=2 for X-side output resistance
 Xmdnr nsr vdda m3dr vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the S2 drop
 Xm3r m3dr ibn vssa vssa sky130_fd_pr__nfet_01v8 w=72 l=16 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ L=16 for flicker, 15 uA
 
 * OUTPUT BRANCHES
-Xm22l zl g22l pl pl sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ weak inversion
+Xm22l zl g22l pl pl sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ weak inversion
 Xm44l zl g44l nl vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ weak inversion
 Xm4al m4dl ibn vssa vssa sky130_fd_pr__nfet_01v8 w=68 l=16 ad=19.72 as=19.72 pd=136.58 ps=136.58 $ 14.1 uA
 Xm4bl m4dl vcmfb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a quarter of the CMFB diode, long for flicker
-Xm22r zr g22r pr pr sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ weak inversion
+Xm22r zr g22r pr pr sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ weak inversion
 Xm44r zr g44r nr vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ weak inversion
 Xm4ar m4dr ibn vssa vssa sky130_fd_pr__nfet_01v8 w=68 l=16 ad=19.72 as=19.72 pd=136.58 ps=136.58 $ 14.1 uA
 Xm4br m4dr vcmfb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a quarter of the CMFB diode, long for flicker
 
 * S1, M2 DRAINS TO THE M22 SOURCES
-Xs1al m2dl c1b pl vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xs1bl m2dl c2b pr vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xs1ar m2dr c1b pr vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xs1br m2dr c2b pl vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xs1al m2dl c1b pl vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xs1bl m2dl c2b pr vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xs1ar m2dr c1b pr vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xs1br m2dr c2b pl vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * S2, M4 DRAINS TO THE M44 SOURCES
 Xs2al m4dl c1 nl vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -414,64 +404,6 @@ Xt28r tpr32 outn tsel28 vdda vssa kakvec_tap
 Xt29r tpr33 outn tsel29 vdda vssa kakvec_tap
 Xt30r tpr34 outn tsel30 vdda vssa kakvec_tap
 Xt31r zr outn tsel31 vdda vssa kakvec_tap
-
-* COMPENSATION
-* Rc and Cc are always in. At gains 1 and 12 the 3.9 pF capacitor with its own 19 kOhm
-* splits the X pole where the X swing is large.
-Xrcl xl ccl vssa sky130_fd_pr__res_high_po w=0.69 l=300 $ Rc, 140 kOhm
-Xccl ccl gl sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ Cc, 0.25 pF, small because the gate node sets f0
-Xrgl xl cfl vssa sky130_fd_pr__res_high_po w=0.69 l=40 $ 19 kOhm
-Xcgl cfl cal sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ 3.9 pF
-Xsal cal gl gsel1 gsel1b vdda vssa kakvec_pass2
-Xsbl cal gl gsel12 gsel12b vdda vssa kakvec_pass2
-Xrcr xr ccr vssa sky130_fd_pr__res_high_po w=0.69 l=300 $ Rc, 140 kOhm
-Xccr ccr gr sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ Cc, 0.25 pF
-Xrgr xr cfr vssa sky130_fd_pr__res_high_po w=0.69 l=40 $ 19 kOhm
-Xcgr cfr car sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ 3.9 pF
-Xsar car gr gsel1 gsel1b vdda vssa kakvec_pass2
-Xsbr car gr gsel12 gsel12b vdda vssa kakvec_pass2
-
-* At gains 20 and 40 a weak series keeper ties the open plate to the Rc side, so the
-* capacitor carries no charge and no node floats.
-Xkaln cal gsel1b knl vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xkbln knl gsel12b cfl vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xkalp cal gsel1 kpl vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xkblp kpl gsel12 cfl vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xkarn car gsel1b knr vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xkbrn knr gsel12b cfr vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xkarp car gsel1 kpr vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xkbrp kpr gsel12 cfr vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* GAIN-1 POLE
-* Rz and Cz filter the M2 gate at gain 1 alone. Above gain 1 Cz hangs on an off device,
-* which holds its plate at the gate level through leakage. An on keeper there put Cz on the
-* gate node up to a few MHz and halved the CCII bandwidth.
-Xrzl0 gl rzl1 vssa sky130_fd_pr__res_high_po w=0.69 l=120 $ Rz, 333 kOhm in six pieces
-Xrzl1 rzl1 rzl2 vssa sky130_fd_pr__res_high_po w=0.69 l=120
-Xrzl2 rzl2 rzl3 vssa sky130_fd_pr__res_high_po w=0.69 l=120
-Xrzl3 rzl3 rzl4 vssa sky130_fd_pr__res_high_po w=0.69 l=120
-Xrzl4 rzl4 rzl5 vssa sky130_fd_pr__res_high_po w=0.69 l=120
-Xrzl5 rzl5 g2l vssa sky130_fd_pr__res_high_po w=0.69 l=120
-Xszl gl g2l gsel1b gsel1 vdda vssa kakvec_pass4
-Xczl czl vdda sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ Cz, 1 pF
-Xscl g2l czl gsel1 gsel1b vdda vssa kakvec_pass1
-Xskl czl vssa gl vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ always off
-Xrzr0 gr rzr1 vssa sky130_fd_pr__res_high_po w=0.69 l=120 $ Rz, 333 kOhm in six pieces
-Xrzr1 rzr1 rzr2 vssa sky130_fd_pr__res_high_po w=0.69 l=120
-Xrzr2 rzr2 rzr3 vssa sky130_fd_pr__res_high_po w=0.69 l=120
-Xrzr3 rzr3 rzr4 vssa sky130_fd_pr__res_high_po w=0.69 l=120
-Xrzr4 rzr4 rzr5 vssa sky130_fd_pr__res_high_po w=0.69 l=120
-Xrzr5 rzr5 g2r vssa sky130_fd_pr__res_high_po w=0.69 l=120
-Xszr gr g2r gsel1b gsel1 vdda vssa kakvec_pass4
-Xczr czr vdda sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ Cz, 1 pF
-Xscr g2r czr gsel1 gsel1b vdda vssa kakvec_pass1
-Xskr czr vssa gr vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ always off
-
-* COMMON-MODE COMPENSATION
-* An RC from the R1 centre to ground makes the X node resistive for the common-mode loop
-* above about 1 MHz, as it is for the differential loop, at no cost to the differential loop.
-Xrcm r1mid cmc vssa sky130_fd_pr__res_high_po w=0.69 l=1 $ 0.5 kOhm
-Xccm cmc vssa sky130_fd_pr__cap_mim_m3_1 w=120 l=120 $ 29 pF
 
 * GAIN SELECT INVERTERS
 Xig1n gsel1b gsel1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

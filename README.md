@@ -65,12 +65,14 @@ The noise figure is an estimate from `.noise` of the circuit with its switches h
 
 ## Running it
 
-The project needs ngspice 45 with its XSPICE code models and `ivlng.vpi` (d_cosim), Yosys with `read_slang`, Icarus Verilog 13, Tcl 8.6, Python 3, the sky130A PDK under `PDK_ROOT`, and the `signoff` command. `signoff` is the project's sign-off tool. Its last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list in `signoff/pending`.
+The project needs ngspice 45 with its XSPICE code models and `ivlng.vpi` (d_cosim), Yosys with `read_slang`, Icarus Verilog 13, Magic 8.3 for the core layout (with Netgen and KLayout, which `signoff` calls for LVS and DRC), Tcl 8.6, Python 3, the sky130A PDK under `PDK_ROOT`, and the `signoff` command. `signoff` is the project's sign-off tool. Its last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list in `signoff/pending`.
 
 | command | what it does |
 |---|---|
 | `make demo` | builds the logic and runs the whole macro in lock-in mode at 78.125 kHz at tt, printing I, Q, magnitude and phase |
-| `make test` | builds the logic and runs `signoff run` on each configuration in `signoff/` (the CI test command) |
+| `make layout` | draws the core in Magic from `layout/kakvec_core.tcl` and writes its cells and GDS under `build/layout` |
+| `make layout-png` | redraws `doc/kakvec_core_layout.png` from that GDS with KLayout (needs `PYTHON_EXE`) |
+| `make test` | builds the logic and the layout and runs `signoff run` on each configuration in `signoff/` (the CI test command) |
 | `make thresholds` | the one-device threshold table of the design notes |
 
 `.ci/run` installs the Debian packages it uses and runs `make test`. `make demo` prints `i_mv`, `q_mv`, `mag_mv` and `phase_deg` for a 10 mV, 30 degree input (ideal magnitude 400 mV), with the errors against them.
@@ -82,6 +84,8 @@ The block benches `ota.sp`, `bias.sp`, `cmfb.sp`, `core.sp`, `chop.sp`, `clkdrv.
 | folder | contents |
 |---|---|
 | `ip/` | hand-written SPICE, one block a file; `kakvec_amp` is the analog top |
+| `layout/` | the core's Magic script, one file for each of its three parts, and the picture's renderer |
+| `tests/faults/` | planted faults, each a patch that a `[[fault]]` entry applies to a copy |
 | `rtl/` | `kakvec_ctrl` and its wrapper for d_cosim (one input vector, two output vectors) |
 | `benches/` | ngspice decks, one for each row and one for each block, and the trim search |
 | `trim/` | the tester's trim procedure |

@@ -21,28 +21,51 @@ The run is `make thresholds` (deck `benches/thresholds.sp`).
 
 ## Blocks as built
 
-Every block is hand-written SPICE in `ip/`, one block a file. `kakvec_amp` wires the blocks with estimated wire loads (10 to 20 fF a net from a 150 um by 200 um floor plan).
+Every block is hand-written SPICE in `ip/`, one block a file. `kakvec_amp` wires the blocks. The core is drawn and extracted, and only the chopper and OTA input nets keep estimated wire loads (10 to 15 fF a net).
 
 | block | what it is |
 |---|---|
 | kakvec_ota | folded cascode, lvt pairs in weak inversion, constant gm by current switching at VDD/2, regulated n cascodes |
 | kakvec_bias | weak-inversion beta multiplier (K = 8) for the OTA currents, started by a trickle from ibias, plain mirrors for the rest |
 | kakvec_cmfb | five-transistor amplifier with an lvt pair, VDD/2 from a 600 kOhm divider, output into a diode-connected nfet |
-| kakvec_core | M1 to M4 with cascodes, A_N and A_P boosters swapped by S3 and S4, S1 and S2, Miller Rc and Cc, Rz and Cz, the R1 and R2 arrays with their force, sense and tap switches, dummy units |
+| kakvec_core | M1 to M4 with cascodes and their bias copies, A_N and A_P boosters swapped by S3 and S4, S1 and S2, the R1 and R2 arrays with their force, sense and tap switches, the gain-select inverters, dummy units (drawn) |
+| kakvec_comp | Miller Rc and Cc, the switched gain-1 and gain-12 capacitor, Rz and Cz, the R1 centre network, its own select inverters (schematic) |
 | kakvec_chop | S_IN, four lvt pass gates |
 | kakvec_clkdrv | make-before-break and break-before-make phases from two opposite RC delays sensed by lvt inverters |
 
 The core is built from small subcircuits: the resistor unit and strings of 3 to 10 units, four pass-gate sizes, a tap cell with its own select inverter, the booster swap (S3 or S4 for one booster) and the two boosters. It departs from the plan in these places:
-- Every resistor is one res_high_po unit of 2.85 by 2.8 um (463 Ohm). R1 is 6 units at gain 40 and R2 121 units a side at code 16, so R_out is about 60 kOhm and the output pole near 2.1 MHz with 1.24 pF.
+- Every resistor is one unit of the kit's fixed-width res_high_po_2p85, 2.8 um long (448 Ohm), the device its layout generator draws. R1 is 6 units at gain 40 and R2 121 units a side at code 16, so R_out is about 60 kOhm and the output pole near 2.1 MHz with 1.24 pF.
 - M1 and M2 are 30/1.4 on seven units of source degeneration each. The copy pair is the mismatch whose drift with temperature limits the trimmed gain (design failures, Output pole and copy drift), and degeneration cuts it. W/L 21 keeps the M1 gate at 1.41 V at ff_hot, where the OTA output stage runs out of headroom above about 1.45 V.
 - A_N regulates each M22 source at the M11 source of the side whose M2 it serves, rather than at a fixed vrefn, so M2's drain follows M1's. A_P senses through a pfet_01v8_lvt follower into an nfet_01v8_lvt pair. Every nfet body is at vssa.
 - The CMFB diode mirrors into M4b at a quarter of its size, so the CMFB steers about 0.9 uA a side.
 - The Miller network is split: 0.25 pF with 140 kOhm always in, 3.9 pF with 19 kOhm switched in at gains 1 and 12, and a common-mode-only 29 pF with 0.5 kOhm on the centre of the R1 string. Above gain 1 Cz hangs on an always-off device, so it never loads the gate node.
 - R2 has 115 units from cm to the trim section a side, which puts the typical part near code 15 (ten samples at tt need codes 12 to 23).
 
+## Layout
+
+`make layout` runs `layout/kakvec_core.tcl` in Magic and writes the core's cells and GDS under `build/layout`. The script draws three part cells from the kit's device generators, one file each, stacks them and joins them through two wiring channels. Each net of a channel has its own metal3 track. Pins of the part below rise on metal4 from a stacked via and pins of the part above drop on metal2, so the two sides never meet on one layer.
+
+| part | file | holds | size |
+|---|---|---|---|
+| kakvec_core_res | layout/res.tcl | R1, R2 and trim strings, degeneration, dummies, 64 tap cells, force and sense switches, select inverters | 228 x 147 um |
+| kakvec_core_mos | layout/mos.tcl | bias inputs and copies, Rtop, M1 and M2, X and output branches, S1, S2 | 240 x 140 um |
+| kakvec_core_boost | layout/boost.tcl | A_N and A_P boosters with their MIM capacitors, S3 and S4 | 177 x 46 um |
+
+The whole core is 90,734 um2. The matching is as follows.
+- R1 and R2 of the two sides alternate ABBA along eight rows, with a dummy unit tied to vssa at each end of every row. Adjacent units are joined by metal1 bridges across their heads.
+- The four degeneration strings are interleaved ABCD DCBA in one row.
+- M1 and M2 of both sides are 24 fingers of 5/1.4 in the order ABCDDCBA three times, with a dummy finger at each end.
+- M3, M4a and Mnb are 76 fingers of 4/16 in a seven-row bank, in quads of a finger and its point reflection about the bank centre. The middle row is shifted by half a finger and holds the odd fingers of M4a, so all five centroids lie on the bank centre (within 1 nm, from the finger positions the script places).
+- The cascodes, S1 and S2 are mirrored about the centre line, and the boosters and swap cells too, with their pairs ABBA.
+- Force and sense lines reach each R1 tap apart, so the force current drops nothing on the sense path.
+
+M3 and M4 are a bank rather than one row, because 76 fingers of L = 16 would be about 1.3 mm long. The l and r trim tap strings lie in two plain rows 24 um apart, not common-centroid, which is listed in the pending rows.
+
+The layout cell's picture is `doc/kakvec_core_layout.png`, written by `make layout-png` (layout/render.py, KLayout).
+
 ## Crossings
 
-Each block's shortest bench was run once at the crossings of the specification's ranges, with the header that signoff writes and the kit's corner files (hand runs, schematic). The core was not; it is on the pending list.
+Each block's shortest bench was run once at the crossings of the specification's ranges, with the header that signoff writes and the kit's corner files (hand runs, schematic). The core's is `benches/core.sp` with the compensation leaf and both OTAs, at gain 40 and code 16, with the S1 to M22 sizes of headroom attempt 3.
 
 | block | figure | budget | ss 85 C 1.62 V | ff -20 C 1.98 V | ss -20 C 1.62 V, passives low | ff 85 C 1.98 V, passives high | vccd 1.62 / vdda 1.98 | vccd 1.98 / vdda 1.62 | ff 85 C 1.62 V, low | ss -20 C 1.98 V, high |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -51,11 +74,14 @@ Each block's shortest bench was run once at the crossings of the specification's
 | kakvec_ota | pair overlap | 100 mV | 217 | 147 | 186 | 245 | | | 248 | 147 |
 | kakvec_bias | OTA current | | 4.77 uA | 5.58 uA | 4.95 uA | 5.16 uA | | | 6.14 uA | 4.29 uA |
 | kakvec_cmfb | transconductance at VDD/2 | | 78 uS | 98 uS | 92 uS | 81 uS | | | 79 uS | 97 uS |
+| kakvec_core | DC gain, both chop states | 40.36 at tt | 40.363 | 40.342 | 40.364 | 40.338 | | | 40.328 | 40.350 |
+| kakvec_core | core supply current | | 84.0 uA | 84.3 uA | 84.1 uA | 84.5 uA | | | 84.2 uA | 84.3 uA |
+| kakvec_core | output common mode | | 0.810 V | 0.979 V | 0.811 V | 0.977 V | | | 0.803 V | 0.985 V |
 | kakvec_chop | largest Ron | 2 kOhm | 1.11 | 0.39 | 1.75 | 0.44 | | | 0.67 | 0.63 |
 | kakvec_clkdrv | S1 to S4 overlap | 2 to 5 ns | 4.36 to 4.55 | 2.41 to 2.52 | 2.88 to 3.07 | 4.04 to 4.14 | 3.11 to 3.24 | 3.40 to 3.55 | 2.78 to 2.93 | 3.73 to 3.85 |
 | kakvec_clkdrv | S_IN gap | 2 to 5 ns | 4.29 to 4.55 | 2.38 to 2.49 | 2.85 to 3.17 | 3.98 to 4.07 | 3.07 to 3.20 | 3.33 to 3.58 | 2.72 to 2.90 | 3.70 to 3.85 |
 
-Only kakvec_clkdrv takes logic levels, so only it was run with vccd apart from vdda. The last two columns were added because the first cut of the OTA read 78.3 dB at ff, 85 C, 1.62 V with 0.5 V input common mode. Its 0.6 uA cascode-bias copy was out of saturation at every 1.62 V corner. Xmnbn and Xmnbp went to 1.5/12, Xmpbn to W = 7 and the replica resistor to l = 383, which gives the 80.7 dB above at 0.3 uA less OTA current. The OTA output margin at the M1 gate level stays under 100 mV at ss, -20 C (57 to 80 mV at the fold source) and at ff, 85 C with 0.5 V input (-15 to 12 mV at the degenerated mirror), while the gain still meets 80 dB there.
+The core works at every crossing, and its DC gain moves by 0.09 % across them. Its full-swing headroom at ss, 85 C, 1.62 V is the one case it misses, listed in the pending rows. Only kakvec_clkdrv takes logic levels, so only it was run with vccd apart from vdda. The last two columns were added because the first cut of the OTA read 78.3 dB at ff, 85 C, 1.62 V with 0.5 V input common mode. Its 0.6 uA cascode-bias copy was out of saturation at every 1.62 V corner. Xmnbn and Xmnbp went to 1.5/12, Xmpbn to W = 7 and the replica resistor to l = 383, which gives the 80.7 dB above at 0.3 uA less OTA current. The OTA output margin at the M1 gate level stays under 100 mV at ss, -20 C (57 to 80 mV at the fold source) and at ff, 85 C with 0.5 V input (-15 to 12 mV at the degenerated mirror), while the gain still meets 80 dB there.
 
 ## Logic in the benches
 

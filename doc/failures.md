@@ -57,6 +57,8 @@ The figures in this section are from hand runs of an AC deck of the whole macro 
 - **Attempt 3 (kept): half the degeneration and half of Cc.** With the gate node light, Cc set the bandwidth. Seven units (50 mV) and Cc of 0.25 pF with the same 140 kOhm give -0.11 dB and -4.0 degrees at tt and -0.17 dB and -5.0 degrees at ss_cold (M1 42/1), with every CCII margin at 59 degrees or more at all gains and corners.
 - **Attempt 4 (kept): M1 and M2 at W/L 21 (30/1.4).** At 42/1 the M1 gate sat at 1.49 to 1.55 V at ff_hot, the OTA output stage lost its headroom (70 dB), and the static gain fell 0.38 % from ff, 27 C, 1.8 V to ff, 85 C, 1.98 V, so every ff_hot sample missed the trimmed row (-0.16 to -0.63 %). At 30/1.4 the gate sits at 1.41 V and that drift is -0.09 %, for -0.19 dB and -5.2 degrees at ss_cold.
 - **Headroom at full swing on the second cut (open).** Operating points of the whole macro at +-20 mV in (+-0.8 V out), both chop states and both ends of the input common mode: M1 and M2 keep 4 to 15 mV of Vds - Vdsat at every corner, and M22 on the high Z side is 10 mV into triode at ss_cold and 187 mV at ss, 85 C, 1.62 V. The M11 source moves about 40 mV with the input common mode through M11's output conductance, and S1 and Mdp drop 38 mV each. The gain at full swing moves by under 0.13 % against +-1 mV. In hand runs, S1 and Mdp at 12/0.35, M22 at 120/0.5, M11 at 240/1 (Mcr 40/1) and Mtop at 2/1.4 give M1, M2 and M22 22 mV or more everywhere but ss, 85 C, 1.62 V, where Z reaches 1.23 V and M22 stays 83 mV short. Not applied yet: the loop margins must be run on it first.
+- **Headroom, attempt 2 (rejected): the hand-run sizes applied.** S1 and Mdp at 12/0.35, M22 at 120/0.5, M11 at 240/1 with Mcr at 40/1 and Mtop at 2/1.4 kept every CCII, CMFB and booster margin (ccii_loop 60 to 101 degrees, booster_loop 77.5 and 66.7, cmfb_loop 61.6, tt), and the DC gain in both chop states (40.35), but top_250k read -18.3 dB and 2.4 degrees of phase at tt (signoff sim). The margins and the DC point do not show it, so the loss is in the chopped transient. We did not trace it further.
+- **Headroom, attempt 3 (kept): S1, Mdp and M22 alone.** With M11, Mcr and Mtop as before, S1 and Mdp at 12/0.35 and M22 at 120/0.5 give -0.102 dB in top_250k at tt, as before the change (signoff sim). This takes two thirds of the S1 and Mdp drop off the M1 and M2 drains. Operating points of benches/core.sp at +-20 mV in (+-0.81 V out), both chop states, input common mode at vdd/2 only, give M1 and M2 31 mV or more of Vds - Vdsat at every corner (31 at ss_cold, 35 at ss, 85 C, 1.62 V), M22 42 mV at ss_cold but 55 mV into triode at ss, 85 C, 1.62 V, and M44 82 mV there (hand runs with the kit's transistor corners and typical passives). The ends of the input common-mode range were not run.
 - **Which mismatch drives the trimmed gain (finding 18).** On the first core a 1 mV step on one M2 moved the gain by -0.265 % at 27 C and 0.035 % less at 85 C, an A_N offset by -0.02 %, and M3, M4, M22, A_P, the M11 bias and the OTA offset by under 0.001 % each. The static gain with no mismatch moved only +0.02 % from 27 C, 1.8 V to 85 C, 1.62 V, so the -0.16 % of the nominal part is dynamic (chop-edge loss). Forty fixed seeds gave a pair sigma of 1.05 mV for 48/3.5, 2.2 mV for 30/1 and 2.97 mV for 21/1, and 1.4 % for a pair of resistor units. The copy pair is therefore the mismatch that drifts. Degeneration cuts its sensitivity (-0.103 %/mV at 21/1 on seven units), but the smaller gate that the bandwidth needs gives most of it back.
 - **Trimmed gain on the second cut, attempt 4 of that row (M1 and M2 42/1, kept only until attempt 5).** Ten samples a corner (signoff sim): met at tt (-0.26 to +0.18 %), -0.42 % at ss_cold and -20 C (3 of 20 outside), and -0.16 to -0.63 % at ff_hot and 85 C (7 of 20), where the static gain fell 0.38 % with no mismatch.
 - **Trimmed gain, attempt 5 (kept): 30/1.4 on seven units.** tt -0.12 to +0.16 %, ss_cold -0.456 % at -20 C (3 of 20 outside), ff_hot +0.350 % at -20 C (2 of 20), untrimmed -1.78 to +1.06 % (the CI run). The ff_hot drift is gone. What remains is the copy pair's drift at -20 C on a few samples (the 21/1 to 30/1.4 pair sigma is about twice that of 48/3.5) and the chop-edge loss, since tau0 - tauz is still 76 ns at tt against the plan's 40 ns. The next step is a larger copy area at the same W/L with the gate capacitance paid back by the OTA, or more degeneration once the M1 stack has the headroom.
@@ -68,6 +70,12 @@ The figures in this section are from hand runs of an AC deck of the whole macro 
 - **Trimmed gain, attempt 1 (kept).** -2.86 % at ss_cold, 85 C, sample 2. The unchopped offset of that sample (about -150 mV at the output in each chop state) added to the 0.6 V reading took one Z node to 1.20 V, while the M22 sources sat at the M11 source level of 1.145 V, because M1 needed 0.44 V of Vds at 85 C. M22 went into triode and the A_N output hit its floor. The trim procedure itself added under 0.01 % (measured steps 0.247 to 0.254 %). M1 and M2 went to twice the W/L at the same gate area (48/3.5), which lifts the M22 sources by 0.11 V. The point reads -0.47 % (hand runs of the trim decks on two samples), f0 at gain 40 rises to 3.1 MHz, and the CCII margins stay at 59.5 degrees or more.
 - **Trimmed gain, attempt 2 (rejected).** The same W/L at twice the gate area, to halve the mismatch part of the drift, gave -0.51 %: the larger gate capacitance raised the chop-edge loss.
 - **Trimmed gain, attempt 3 (rejected).** Rc halved on top of attempt 1 gave -0.47 %, unchanged, so Rc does not set the edge loss. What remains is mostly the drift of the chop-edge loss from 27 C to 85 C (-0.19 % against a plan share of 0.05 %), because f0 at gain 40 is below the plan's 4 MHz and M1's bias does not track temperature.
+
+## Layout
+
+- **Resistor unit not the drawn device.** The schematic unit was the generic res_high_po at w = 2.85, which Magic extracts as res_high_po_2p85, a device of another name and model. The unit is now res_high_po_2p85 with l = 2.8 (448 Ohm, with its end and body capacitance), and Rtop res_high_po_0p35 with l = 16.4. top_250k read -0.104 dB at tt on both models (signoff sim, schematic).
+- **Compensation moved out of the core.** With Cc and the gain-1 pole in a leaf of their own, ccii_loop broke the gate net between the OTA and the core alone, so the Cc path crossed the break and the margins read 50.7 to 396.8 degrees at tt. The split now keeps the compensation leaf on the core side, which gives the earlier 68.8 to 101.3 degrees.
+- **Supply port label off its track.** The first whole-core LVS found vdda with no devices. The top script put each channel port's label at the leftmost pin of that net in any part, which lay beyond the end of the channel's own track, so the label sat on a metal3 island. Labels now sit at the left end of their own track.
 
 ## Benches
 
