@@ -416,7 +416,9 @@ proc kakvec::res::draw {} {
 
     # ARRAY ROWS
     # The l and r rows of R1 and R2 alternate ABBA so that each string and its twin share a
-    # centroid. The two tap rows are one l row above its r twin.
+    # centroid. Each tap string puts its first 18 units in its own tap row (lt or rt) and the
+    # other 17 in the other row, in the columns of its twin, so the tap strings share a
+    # centroid too. The section of each side sits in the other row as well.
     dict for {row y} $rowy {
         for {set col 0} {$col < $columns} {incr col} {
             place_unit $unit [column_x $col] $y
@@ -454,27 +456,56 @@ proc kakvec::res::draw {} {
                 lappend r1 [list ${s}c [expr {$k - 113}]]
             }
         }
+        set other [expr {$s eq "l" ? "rt" : "lt"}]
         set r2 {}
         for {set j 0} {$j < 165} {incr j} {
             if {$j < 51} {
                 lappend r2 [list ${s}c [expr {7 + $j}]]
             } elseif {$j < 108} {
                 lappend r2 [list ${s}d [expr {108 - $j}]]
-            } else {
+            } elseif {$j < 133} {
                 lappend r2 [list ${s}t [expr {$j - 107}]]
+            } else {
+                lappend r2 [list $other [expr {$j - 107}]]
             }
         }
         set cm_head($s) [list ${s}c 7 -1]
         set r1mid_head($s) [list ${s}a 1 -1]
-        set zhead($s) [list ${s}t 42 -1]
-        set jumps($s) [concat [strap_string $r1 0] [strap_string $r2 0]]
+        set zhead($s) [list $other 42 -1]
+        set jumps($s) [concat [strap_string $r1 0] [strap_string [lrange $r2 0 132] 0] \
+            [strap_string [lrange $r2 133 end] 1]]
 
-        # til from the tail end back to the tap string start runs on metal4, clear of the
-        # tap cells' metal2 stubs on these heads
-        set y [expr {[dict get $rowy ${s}t] + 2.4}]
-        stack [column_x 7] $y m1 m4
-        stack [column_x 57] $y m1 m4
-        paint_rect m4 [column_x 7] [expr {$y - 0.5}] [column_x 57] [expr {$y + 0.5}]
+        # til from the section end in the other row back to the tap string start runs on
+        # metal4 over the row bodies, clear of the tap cells' metal2 stubs on the heads
+        set xturn [expr {[column_x 57] + ($s eq "l" ? -1.0 : 1.0)}]
+        set yend [expr {[dict get $rowy $other] + 2.4}]
+        set yrow [dict get $rowy ${s}t]
+        stack $xturn $yend m1 m4
+        stack [column_x 7] [expr {$yrow + 2.4}] m1 m4
+        paint_rect m4 [expr {$xturn - 0.5}] $yend [expr {$xturn + 0.5}] $yrow
+        paint_rect m4 [column_x 7] [expr {$yrow - 0.5}] $xturn [expr {$yrow + 0.5}]
+        paint_rect m4 [expr {[column_x 7] - 0.5}] $yrow [expr {[column_x 7] + 0.5}] \
+            [expr {$yrow + 2.4}]
+    }
+
+    # Both tap strings change rows after unit 17, from the top head of column 25 to the top
+    # head of column 26 in the other row. The two links cross, so l jogs on metal4 and r on
+    # metal2 between the tap cell rows.
+    set xmid [column_x 25.5]
+    set yupper [expr {[dict get $rowy lt] + 1.75}]
+    set ylower [expr {[dict get $rowy rt] + 1.75}]
+    set yjog [expr {([dict get $rowy lt] + [dict get $rowy rt]) / 2.0}]
+    foreach {upper lower kind} {-1.5 0.5 via3 1.5 -0.5 via2} {
+        set xu [expr {$xmid + $upper}]
+        set xl [expr {$xmid + $lower}]
+        foreach {x y} [list $xu $yupper $xl $ylower] {
+            via via1 $x $y
+            via via2 $x $y
+            paint_rect m3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $yjog
+            via $kind $x $yjog
+        }
+        paint_rect [expr {$kind eq "via3" ? "m4" : "m2"}] $xu [expr {$yjog - 0.25}] \
+            $xl [expr {$yjog + 0.25}]
     }
 
     # MARGIN TRACKS
@@ -545,8 +576,10 @@ proc kakvec::res::draw {} {
     }
 
     # TAP CELLS
-    # Even codes sit over the top heads, odd codes under the bottom heads and mirrored.
-    foreach s {l r} out {173.0 174.5} {
+    # Even codes sit over the top heads, odd codes under the bottom heads and mirrored. A row
+    # serves its own string up to code 13 and the other string from code 14, so each output
+    # bus is cut there. The left parts reach outp and outn on tracks left of the cells.
+    foreach s {l r} xleft {52.8 54.0} xright {173.0 174.5} yjoin {140.5 141.5} {
         set yrow [dict get $rowy ${s}t]
         foreach dir {1 -1} {
             set ybase [expr {$yrow + $dir * 4.5}]
@@ -558,8 +591,10 @@ proc kakvec::res::draw {} {
             }
             frame 0 1 $ybase $dir
             set xstart [column_x [expr {$dir > 0 ? 11.5 : 13.5}]]
-            frect m2 [expr {$xstart - 2.55}] 6.6 $out 7.0
-            fvia via2 $out 6.8
+            frect m2 $xleft 6.6 [expr {$xmid - 2.0}] 7.0
+            frect m2 [expr {$xmid + 2.0}] 6.6 $xright 7.0
+            fvia via2 $xleft 6.8
+            fvia via2 $xright 6.8
             foreach v {0.25 5.7} {
                 frect m1 55.0 [expr {$v - 0.25}] [expr {$xstart - 3.0}] [expr {$v + 0.25}]
                 stack 55.5 [fy $v] m1 m4
@@ -567,12 +602,22 @@ proc kakvec::res::draw {} {
                 frect m4 0 [expr {$v - 0.25}] 55.5 [expr {$v + 0.25}]
             }
         }
-        paint_rect m3 [expr {$out - 0.2}] [expr {$yrow - 11.3}] [expr {$out + 0.2}] [expr {$height - 2.0}]
-        via via2 $out [expr {$height - 2.0}]
-        pin [expr {$s eq "l" ? "outp" : "outn"}] $out [expr {$height - 2.0}] $height
+        paint_rect m3 [expr {$xleft - 0.3}] [expr {$yrow - 11.3}] \
+            [expr {$xleft + 0.3}] $yjoin    ;# covers the via pads, no notch between them
+        paint_rect m3 [expr {$xright - 0.2}] [expr {$yrow - 11.3}] \
+            [expr {$xright + 0.2}] [expr {$height - 2.0}]
     }
 
-    # select lines from each r cell up through its l twin to the pin
+    # output joins over the upper cells
+    foreach {net xleft xright y} {outp 52.8 174.5 140.5 outn 54.0 173.0 141.5} {
+        via via3 $xleft $y
+        via via3 $xright $y
+        paint_rect m4 $xleft [expr {$y - 0.25}] $xright [expr {$y + 0.25}]
+        via via2 $xright [expr {$height - 2.0}]
+        pin $net $xright [expr {$height - 2.0}] $height
+    }
+
+    # select lines from each lower cell up through its upper twin to the pin
     for {set code 0} {$code < 32} {incr code} {
         lassign $select($code) x y
         paint_rect m3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$height - 2.0}]

@@ -59,7 +59,9 @@ The whole core is 90,734 um2. The matching is as follows.
 - The cascodes, S1 and S2 are mirrored about the centre line, and the boosters and swap cells too, with their pairs ABBA.
 - Force and sense lines reach each R1 tap apart, so the force current drops nothing on the sense path.
 
-M3 and M4 are a bank rather than one row, because 76 fingers of L = 16 would be about 1.3 mm long. The l and r trim tap strings lie in two plain rows 24 um apart, not common-centroid, which is listed in the pending rows.
+- The l and r trim tap strings share two tap rows. Units 0 to 17 of each string lie in its own row and the rest in the other, column for column, so the two whole strings have one centroid in x and lie 0.69 um apart in y. The part of a string up to a given tap is not centred: at code 16 the l and r parts are still about 19 um apart in y. The row change adds roughly 20 to 25 Ohm between units 17 and 18 of each side (an estimate from the via count), so the step between codes 13 and 14 is about 5 % larger than the others.
+
+M3 and M4 are a bank rather than one row, because 76 fingers of L = 16 would be about 1.3 mm long.
 
 The layout cell's picture is `doc/kakvec_core_layout.png`, written by `make layout-png` (layout/render.py, KLayout).
 
