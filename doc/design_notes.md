@@ -55,13 +55,10 @@ The whole core is 90,734 um2. The matching is as follows.
 - R1 and R2 of the two sides alternate ABBA along eight rows, with a dummy unit tied to vssa at each end of every row. Adjacent units are joined by metal1 bridges across their heads.
 - The four degeneration strings are interleaved ABCD DCBA in one row.
 - M1 and M2 of both sides are 24 fingers of 5/1.4 in the order ABCDDCBA three times, with a dummy finger at each end.
-- M3, M4a and Mnb are 76 fingers of 4/16 in a seven-row bank, in quads of a finger and its point reflection about the bank centre. The middle row is shifted by half a finger and holds the odd fingers of M4a, so all five centroids lie on the bank centre (within 1 nm, from the finger positions the script places).
+- M3, M4a and Mnb are 76 fingers of 4/16 in a seven-row bank, in quads of a finger and its point reflection about the bank centre. The middle row is shifted by half a finger and holds the odd fingers of M4a, so all five centroids lie on the bank centre (within 1 nm, from the finger positions the script places). The bank replaces the one row of the architecture, because 76 fingers of L = 16 would be about 1.3 mm long.
 - The cascodes, S1 and S2 are mirrored about the centre line, and the boosters and swap cells too, with their pairs ABBA.
 - Force and sense lines reach each R1 tap apart, so the force current drops nothing on the sense path.
-
 - The l and r trim tap strings share two tap rows. Units 0 to 17 of each string lie in its own row and the rest in the other, column for column, so the two whole strings have one centroid in x and lie 0.69 um apart in y. The part of a string up to a given tap is not centred: at code 16 the l and r parts are still about 19 um apart in y. The row change adds roughly 20 to 25 Ohm between units 17 and 18 of each side (an estimate from the via count), so the step between codes 13 and 14 is about 5 % larger than the others.
-
-M3 and M4 are a bank rather than one row, because 76 fingers of L = 16 would be about 1.3 mm long.
 
 The layout cell's picture is `doc/kakvec_core_layout.png`, written by `make layout-png` (layout/render.py, KLayout).
 
