@@ -35,33 +35,34 @@ div, quad and chop are taken at the counter's wrap. After reset the first clk ed
 
 ## Results
 
-Every figure below is from one whole `signoff run signoff/kakvec.toml` in a clean clone (the CI run of the second-cut core), on the schematic (no layout exists yet), at tt, ss_cold (ss, 1.62 V, -20 C) and ff_hot (ff, 1.98 V, 85 C). The worst corner is given. Rows that name a frequency run in lock-in mode (chop = 1, 20 kHz, digital correlation of the output over whole chop periods) unless the row says vector mode.
+Every figure below is from one whole `signoff run` of each configuration in a clean clone (the CI run of the drawn core), at tt, ss_cold (ss, 1.62 V, -20 C) and ff_hot (ff, 1.98 V, 85 C). The core is simulated from its Magic extraction (capacitance only) and the other blocks from their schematics, which signoff's table calls "on the schematic". The worst corner is given. Rows that name a frequency run in lock-in mode (chop = 1, 20 kHz, digital correlation of the output over whole chop periods) unless the row says vector mode.
 
 | row | limit | figure | bench | worst at | status |
 |---|---|---|---|---|---|
-| demodulated magnitude error, 250 kHz | within 1 dB | -0.166 dB | top_250k | ss_cold | met |
-| demodulated phase error, 78.125 kHz | within 10 deg | -5.09 deg | top_78k | ss_cold | met |
-| trimmed gain error, 10 samples, -20 C and 85 C | within 0.3 % | -0.456 % | trim | ss_cold, -20 C | missed (5 of 60) |
-| untrimmed gain error (printed) | none | -1.78 to +1.06 % | trim | | |
-| chopped offset, mean + 3 sigma, 30 samples | 100 uV | -2.3 uV | offset | tt | met |
-| output change over input common mode | 1 % | 0.072 % | cm_sweep | ff_hot | met |
+| demodulated magnitude error, 250 kHz | within 1 dB | -0.251 dB | top_250k | ss_cold | met |
+| demodulated phase error, 78.125 kHz | within 10 deg | -6.36 deg | top_78k | ss_cold | met |
+| trimmed gain error, 10 samples, -20 C and 85 C | within 0.3 % | +0.531 % | trim | ss_cold, -20 C | missed (3 of 60) |
+| untrimmed gain error (printed) | none | -0.33 to +1.22 % | trim | | |
+| chopped offset, mean + 3 sigma, 30 samples | 100 uV | 20.8 uV | offset | tt | met |
+| output change over input common mode | 1 % | 0.140 % | cm_sweep | ff_hot | met |
 | input-referred noise at 10 kHz (estimate) | 80 nV/rtHz | 67.5 nV/rtHz | noise | ss_cold | met |
-| analog supply current | 180 uA | 167.3 uA | supply | tt | met |
-| magnitude error, 1.25 MHz (stretch) | within 3 dB | -3.52 dB | top_1m25 | ss_cold | missed |
-| offset drift, 10 samples (stretch) | 1 uV/C | -0.011 uV/C | drift | tt | met |
-| whole circuit at 78.125 kHz, tt | within 1 dB | 0.007 dB | top_78k | tt | met |
-| whole circuit at 78.125 kHz, every corner | within 1 dB | 0.007 dB | top_78k | tt | met |
-| start-up after a 10 us ramp | 100 us | 3.8 us | startup | ss_cold | met |
-| CCII loop phase margin, gains 1 to 40 | 45 deg | 62.4 deg | ccii_loop | ss_cold, gain 20 | met |
-| CMFB loop phase margin | 45 deg | 59.7 deg | cmfb_loop | ff_hot | met |
-| A_N booster phase margin | 45 deg | 77.6 deg | booster_loop | ff_hot | met |
-| A_P booster phase margin | 45 deg | 64.7 deg | booster_loop | ff_hot | met |
-| vector mode, magnitude error at 78.125 kHz (own row) | within 1 dB | 0.056 dB | vector_78k | tt | met |
-| vector mode, phase error at 78.125 kHz (own row) | within 10 deg | -2.39 deg | vector_78k | ss_cold | met |
-| vector mode, magnitude error at 1.25 MHz (own row, stretch) | within 3 dB | -1.67 dB | vector_1m25 | ss_cold | met |
-| core alone, smaller booster margin (`signoff/kakvec_core.toml`) | 45 deg | 64.7 deg | core_booster | ff_hot | met on the schematic, pending the layout |
+| analog supply current | 180 uA | 167.7 uA | supply | tt | met |
+| magnitude error, 1.25 MHz (stretch) | within 3 dB | -4.82 dB | top_1m25 | ss_cold | missed |
+| offset drift, 10 samples (stretch) | 1 uV/C | -0.042 uV/C | drift | tt | met |
+| whole circuit at 78.125 kHz, tt | within 1 dB | -0.006 dB | top_78k | tt | met |
+| whole circuit at 78.125 kHz, every corner | within 1 dB | -0.016 dB | top_78k | ss_cold | met |
+| start-up after a 10 us ramp | 100 us | 3.9 us | startup | ss_cold | met |
+| CCII loop phase margin, gains 1 to 40 | 45 deg | 62.7 deg | ccii_loop | ss_cold, gain 20 | met |
+| CMFB loop phase margin | 45 deg | 62.8 deg | cmfb_loop | ff_hot | met |
+| A_N booster phase margin | 45 deg | 72.9 deg | booster_loop | tt | met |
+| A_P booster phase margin | 45 deg | 62.1 deg | booster_loop | ff_hot | met |
+| vector mode, magnitude error at 78.125 kHz (own row) | within 1 dB | 0.204 dB | vector_78k | ss_cold | met |
+| vector mode, phase error at 78.125 kHz (own row) | within 10 deg | -2.61 deg | vector_78k | ss_cold | met |
+| vector mode, magnitude error at 1.25 MHz (own row, stretch) | within 3 dB | -0.32 dB | vector_1m25 | ss_cold | met |
+| core alone, smaller booster margin (`signoff/kakvec_core.toml`, extracted) | 45 deg | 62.1 deg | core_booster | ff_hot | met |
+| core alone, DRC (KLayout and Magic) and LVS | zero errors, match | zero errors, match | drc, lvs | | met, SIGNOFF PASS |
 
-The noise figure is an estimate from `.noise` of the circuit with its switches held, because ngspice has no periodic noise analysis and its devices are silent in a transient. Every whole-macro figure counts only because its bench counted the clk cycles of every ck period in its windows and found no rejected-step message in its log. The final CI run took 11.6 minutes and 78 CPU-minutes on 8 cores. The core layout, the real-number model, the logic's bench, reset test and flow, the trim procedure's tests, the datasheet and the planted faults are not built yet. They stand in `signoff/pending` with every unmet row.
+The noise figure is an estimate from `.noise` of the circuit with its switches held, because ngspice has no periodic noise analysis and its devices are silent in a transient. Every whole-macro figure counts only because its bench counted the clk cycles of every ck period in its windows and found no rejected-step message in its log. Two planted faults are caught: a CMFB pair with its inputs swapped (the CMFB loop bench at tt prints -180 degrees) and a channel track pitch equal to the track width in the layout script (LVS). The CI run took 46.6 minutes and 316 CPU-minutes on 8 cores, over the 30 minutes and 90 CPU-minutes aimed at, because the extracted core slows every transient (pending row `ci_time`). The real-number model, the logic's bench, reset test and flow, the trim procedure's tests and the datasheet are not built yet. They stand in `signoff/pending` with every unmet row.
 
 ## Running it
 
