@@ -2,7 +2,7 @@
 * Every resistor of R1, R2, the tap strings and the degeneration is this one unit, because
 * the kit's head resistance has no temperature coefficient and the ratios must hold.
 .subckt kakvec_runit a b vssa
-Xr a b vssa sky130_fd_pr__res_high_po_2p85 l=2.8 $ 448 Ohm, the kit's fixed-width device, R1 of 2.8 kOhm at gain 40 for a 2 MHz output pole
+Xr a b vssa sky130_fd_pr__res_high_po_2p85 l=2.8 $ 448 Ohm, the kit's fixed-width device, R1 of 2.7 kOhm at gain 40 for a 2 MHz output pole
 .ends kakvec_runit
 
 .subckt kakvec_r3 a b vssa
@@ -107,7 +107,7 @@ Xmpb ibp ibp vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 p
 * PFET CASCODE BIAS
 * Mtop and Mcr copy M1 with its degeneration and M11 at a sixth of the current, so the M1
 * drain tracks the gate level over corners and M1 stays out of triode.
-Xrtop vdda tops vssa sky130_fd_pr__res_high_po_0p35 l=16.4 $ 19.5 kOhm, six times the M1 degeneration
+Xrtop vdda tops vssa sky130_fd_pr__res_high_po_0p35 l=16.4 $ 18.8 kOhm, six times the M1 degeneration
 Xmtop m1rep vbpc tops vdda sky130_fd_pr__pfet_01v8_lvt w=2.86 l=1.4 ad=0.8294 as=0.8294 pd=6.3 ps=6.3 $ below the density match for M1 headroom
 Xmcr vbpc vbpc m1rep m1rep sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ M11 at a sixth of the current
 Xmcrs vbpc ibn vssa vssa sky130_fd_pr__nfet_01v8 w=12 l=16 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 2.5 uA
@@ -148,7 +148,7 @@ Xmdnr nsr vdda m3dr vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 
 Xm3r m3dr ibn vssa vssa sky130_fd_pr__nfet_01v8 w=72 l=16 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ L=16 for flicker, 15 uA
 
 * OUTPUT BRANCHES
-Xm22l zl g22l pl pl sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ weak inversion
+Xm22l zl g22l pl pl sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ weak inversion, wide for the Z swing
 Xm44l zl g44l nl vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ weak inversion
 Xm4al m4dl ibn vssa vssa sky130_fd_pr__nfet_01v8 w=68 l=16 ad=19.72 as=19.72 pd=136.58 ps=136.58 $ 14.1 uA
 Xm4bl m4dl vcmfb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a quarter of the CMFB diode, long for flicker
@@ -158,7 +158,7 @@ Xm4ar m4dr ibn vssa vssa sky130_fd_pr__nfet_01v8 w=68 l=16 ad=19.72 as=19.72 pd=
 Xm4br m4dr vcmfb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a quarter of the CMFB diode, long for flicker
 
 * S1, M2 DRAINS TO THE M22 SOURCES
-Xs1al m2dl c1b pl vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xs1al m2dl c1b pl vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ wide, 13 mV drop for M2 headroom at full swing
 Xs1bl m2dl c2b pr vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
 Xs1ar m2dr c1b pr vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
 Xs1br m2dr c2b pl vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
