@@ -2,9 +2,9 @@ SHELL := /bin/bash
 KIT := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 BUILD := build
 
-.PHONY: all logic layout layout-png demo test thresholds clean
+.PHONY: all logic layout pex layout-png demo test thresholds copy-sigma clean
 
-all: logic layout
+all: logic layout pex
 
 # LOGIC
 # The gate netlist runs the whole-macro benches as XSPICE cells. The Icarus build
@@ -41,6 +41,15 @@ $(BUILD)/layout/kakvec_core.gds: $(wildcard layout/*.tcl)
 	  $(abspath layout/kakvec_core.tcl) < /dev/null > magic.log 2>&1 || true
 	test -s $@ || { tail -n 20 $(@D)/magic.log; echo "kakvec_core: no GDS written"; exit 1; }
 
+# The whole-macro benches run Magic's extraction with fingers merged and small couplings
+# grounded, which simulates about as fast as the schematic.
+pex: $(BUILD)/pex/kakvec_core.spice
+
+$(BUILD)/pex/kakvec_core.spice: $(BUILD)/layout/kakvec_core.gds layout/parasitics.py
+	mkdir -p $(@D)
+	signoff extract signoff/kakvec_core.toml kakvec_core > $(@D)/extract.log
+	python3 layout/parasitics.py $(BUILD)/extracted/kakvec_core.spice $@
+
 # The committed picture of the layout is made here.
 layout-png: $(BUILD)/layout/kakvec_core.gds
 	$(PYTHON_EXE) layout/render.py $< doc/kakvec_core_layout.png 600
@@ -51,7 +60,7 @@ demo: logic
 	tr ',' '\n' < $(BUILD)/demo.log | sed -n 's/^ *\(top_78k tt: \)*\(i_mv\|q_mv\|mag_mv\|phase_deg\|mag_err_db\|phase_err_deg\)=/\2 = /p'
 
 # TESTS
-test: logic layout
+test: logic layout pex
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; \
@@ -66,6 +75,20 @@ thresholds:
 	    sed 1d benches/thresholds.sp; } > $(BUILD)/thresholds/$$1.sp; \
 	  echo "== $$1 $$2 C $$3 V"; \
 	  ngspice -b $(BUILD)/thresholds/$$1.sp 2>&1 | grep '\[vth\]'; \
+	done
+
+# COPY MISMATCH
+# Device currents are probed by name, so this sweep runs the schematic core in a
+# configuration of its own, outside CI.
+copy-sigma:
+	mkdir -p $(BUILD)/copy
+	{ echo 'include = "signoff/kakvec.limits.toml"'; \
+	  echo '[library]'; \
+	  echo 'cells = ["kakvec_ota", "kakvec_core", "kakvec_comp", "kakvec_cmfb", "kakvec_chop", "kakvec_bias", "kakvec_clkdrv"]'; \
+	  echo 'schematic = "ip/{cell}.spice"'; \
+	  echo '[[bench]]'; echo 'name = "copy"'; echo 'deck = "benches/copy.sp"'; } > $(BUILD)/copy/copy.toml
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim $(BUILD)/copy/copy.toml copy --corner $$corner --samples 30 --out $(BUILD)/copy/$$corner | grep '^copy'; \
 	done
 
 clean:

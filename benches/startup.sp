@@ -15,7 +15,8 @@ vdda vdda 0 pwl(0 0 {tramp} {vdd})
 vsp sp 0 {vcm+amp/2}
 vsn sn 0 {vcm-amp/2}
 
-.tran 50n {tstop}
+* 100 ns steps read the settling time within 2 ns of 50 ns at ss_cold.
+.tran 100n {tstop}
 
 .control
 set num_threads=1

@@ -3,6 +3,7 @@
 .include macro.inc
 .include logic.inc
 .include ../ip/kakvec_amp.spice
-.param fsig=250k nwin=2 tmax=20n
+* A 40 ns step limit reads within 0.003 dB and 0.01 degree of 20 ns at tt, with half the time points.
+.param fsig=250k nwin=2 tmax=40n
 .include lockin.inc
 .end

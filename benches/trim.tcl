@@ -27,6 +27,16 @@ proc deck {title header body} {
     return "* $title\n$header\n.include \"$env(SIGNOFF_NETLIST)\"\n.include \"$root/benches/macro.inc\"\n.include \"$root/benches/selects.inc\"\n.include \"$root/ip/kakvec_amp.spice\"\n$body\n.end\n"
 }
 
+proc values_of {log} {
+    set values {}
+    foreach line [split $log \n] {
+        if {[regexp {^\s*(\w+)\s*=\s*(\S+)} $line -> key value]} {
+            dict set values [string tolower $key] $value
+        }
+    }
+    return $values
+}
+
 proc run {name text} {
     global folder
     set path [file join $folder $name.sp]
@@ -36,12 +46,32 @@ proc run {name text} {
         error "trim: ngspice failed on $name"
     }
     write_text [file join $folder $name.log] $log
-    set values {}
-    foreach line [split $log \n] {
-        if {[regexp {^\s*(\w+)\s*=\s*(\S+)} $line -> key value]} {
-            dict set values [string tolower $key] $value
-        }
+    return [values_of $log]
+}
+
+# The reading at 27 C and 1.8 V is the same deck for both temperatures of a sample, so the
+# run that finishes it first leaves its log beside the bench's run folders for the other.
+# The key covers the deck with the netlist's path taken out, and the netlist itself.
+proc run_shared {name text} {
+    global folder env
+    set shared [file join [file dirname $folder] shared]
+    file mkdir $shared
+    set plain [string map [list $env(SIGNOFF_NETLIST) NETLIST] $text]
+    regsub -all -line {^\*.*$} $plain {} plain
+    write_text [file join $folder $name.key] $plain
+    set sums [exec sha256sum [file join $folder $name.key] $env(SIGNOFF_NETLIST)]
+    set key [string range [lindex $sums 0] 0 15][string range [lindex $sums 2] 0 15]
+    set kept [file join $shared $key.log]
+    if {[file exists $kept]} {
+        set log [read_text $kept]
+        write_text [file join $folder $name.sp] $text
+        write_text [file join $folder $name.log] "* log of the same deck, kept as $kept\n$log"
+        return [values_of $log]
     }
+    set values [run $name $text]
+    set partial [file join $shared $key.[pid]]
+    write_text $partial [read_text [file join $folder $name.log]]
+    file rename -force $partial $kept
     return $values
 }
 
@@ -53,8 +83,10 @@ proc value {values key} {
 }
 
 # CHOPPED READINGS
-# One whole chop period is averaged after the first half period.
+# One whole chop period is averaged after the first half period. At the default reltol a
+# reading moved by up to 0.13 % with the step limit, and at 1e-4 by under 0.001 %.
 set stimulus {
+.option reltol=3e-4
 vdda vdda 0 {vdd}
 vsp sp 0 {vcm}
 vsn sn 0 {vcm}
@@ -77,7 +109,7 @@ proc chopped_control {codes supply} {
     set text ".control\nset num_threads=1\n"
     foreach code $codes {
         foreach sign {plus minus} vin [list $input -$input] {
-            append text "[setting $code $vin $supply]tran 200n 75u\nlet vd = v(outp) - v(outn)\n"
+            append text "[setting $code $vin $supply]tran 1u 75u\nlet vd = v(outp) - v(outn)\n"
             append text "meas tran v_${sign}_$code avg vd from=25u to=75u\n"
             append text "let points_${sign}_$code = length(time)\nprint points_${sign}_$code\n"
         }
@@ -91,7 +123,7 @@ regsub -all -line {^\.param vdd=.*$} $header_trim ".param vdd=1.8" header_trim
 
 # CODE AT 27 C AND 1.8 V
 set default $::kakvec::trim::default_code
-set values [run trim_point [deck "trim point" $header_trim "$stimulus\n[chopped_control $default 1.8]"]]
+set values [run_shared trim_point [deck "trim point" $header_trim "$stimulus\n[chopped_control $default 1.8]"]]
 set measured [::kakvec::trim::gain $input [value $values v_plus_$default] -$input [value $values v_minus_$default]]
 set code [::kakvec::trim::pick $measured]
 puts "trim_gain = $measured"
@@ -99,17 +131,19 @@ puts "code_needed = [::kakvec::trim::needed $measured]"
 puts "code = $code"
 
 # GAIN AND STEPS AT THE ROW'S CONDITIONS
-# The steps come from operating points in the same run. The clock sources start low, so
-# those points are unchopped in the crossed state.
-set codes [lsort -unique -integer [list $code $default]]
-set neighbours {}
-foreach one [list [expr {$code - 1}] $code [expr {$code + 1}]] {
+# The trimmed code is read chopped. The steps and the untrimmed gain come from operating
+# points in the same run, which are unchopped in the crossed state because the clock
+# sources start low. The untrimmed gain is the chopped one scaled by the static ratio of
+# the two codes, which moves the chop-edge loss by under 0.01 %.
+set statics {}
+foreach one [list [expr {$code - 1}] $code [expr {$code + 1}] $default] {
     if {$one >= 0 && $one <= $::kakvec::trim::last_code} {
-        lappend neighbours $one
+        lappend statics $one
     }
 }
-set control [string range [chopped_control $codes $env(SIGNOFF_VDD)] 0 end-5]
-foreach one $neighbours {
+set statics [lsort -unique -integer $statics]
+set control [string range [chopped_control $code $env(SIGNOFF_VDD)] 0 end-5]
+foreach one $statics {
     foreach sign {plus minus} vin [list $input -$input] {
         append control "[setting $one $vin $env(SIGNOFF_VDD)]op\nlet s_${sign}_$one = v(outp)-v(outn)\nprint s_${sign}_$one\n"
     }
@@ -117,19 +151,16 @@ foreach one $neighbours {
 append control ".endc"
 set values [run trim_check [deck "trim check" $header "$stimulus\n$control"]]
 
-set points 0
-foreach one $codes {
-    set gain($one) [::kakvec::trim::gain $input [value $values v_plus_$one] -$input [value $values v_minus_$one]]
-    set points [expr {max($points, int([value $values points_plus_$one]), int([value $values points_minus_$one]))}]
-}
-puts "points = $points"
-set target $::kakvec::trim::target
-puts [format "gain_err_pct = %.5f" [expr {($gain($code) / $target - 1.0) * 100.0}]]
-puts [format "untrimmed_err_pct = %.5f" [expr {($gain($default) / $target - 1.0) * 100.0}]]
-
-foreach one $neighbours {
+set trimmed [::kakvec::trim::gain $input [value $values v_plus_$code] -$input [value $values v_minus_$code]]
+puts "points = [expr {max(int([value $values points_plus_$code]), int([value $values points_minus_$code]))}]"
+foreach one $statics {
     set static_gain($one) [::kakvec::trim::gain $input [value $values s_plus_$one] -$input [value $values s_minus_$one]]
 }
+set untrimmed [expr {$trimmed * $static_gain($default) / $static_gain($code)}]
+set target $::kakvec::trim::target
+puts [format "gain_err_pct = %.5f" [expr {($trimmed / $target - 1.0) * 100.0}]]
+puts [format "untrimmed_err_pct = %.5f" [expr {($untrimmed / $target - 1.0) * 100.0}]]
+
 if {[info exists static_gain([expr {$code - 1}])]} {
     puts [format "step_down_pct = %.5f" [expr {($static_gain($code) / $static_gain([expr {$code - 1}]) - 1.0) * 100.0}]]
 }

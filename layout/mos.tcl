@@ -91,16 +91,18 @@ proc kakvec::mos::tap_exit {net channel x y} {
 # m1 strap (or straight to the tap strip when they carry the tap net), and the gate
 # strap leaves through a via left of the first column.
 
+# Lower-left corner of a generated device, and the y of its top gate contact row.
+proc kakvec::mos::frame {type w x y} {
+    if {[string index $type 0] eq "p"} {
+        return [list [list [expr {$x - 0.18}] [expr {$y - 0.31}]] [expr {$y + $w + 0.205}]]
+    }
+    return [list [list $x [expr {$y - 0.13}]] [expr {$y + $w + 0.16}]]
+}
+
 proc kakvec::mos::transistor {name type w l nf x y up gate down row {tapnet ""} {gate_x ""}} {
     set model sky130_fd_pr__$type
     set pitch [expr {$l + 0.29}]
-    if {[string index $type 0] eq "p"} {
-        set corner [list [expr {$x - 0.18}] [expr {$y - 0.31}]]
-        set pad [expr {$y + $w + 0.205}]
-    } else {
-        set corner [list $x [expr {$y - 0.13}]]
-        set pad [expr {$y + $w + 0.16}]
-    }
+    lassign [kakvec::mos::frame $type $w $x $y] corner pad
     variable dry
     variable row_top
     if {!$dry} {
@@ -152,13 +154,7 @@ proc kakvec::mos::transistor {name type w l nf x y up gate down row {tapnet ""} 
 
 # A dummy finger with every terminal on the tap net under one m1 sheet.
 proc kakvec::mos::dummy {name type w l x y} {
-    if {[string index $type 0] eq "p"} {
-        set corner [list [expr {$x - 0.18}] [expr {$y - 0.31}]]
-        set pad [expr {$y + $w + 0.205}]
-    } else {
-        set corner [list $x [expr {$y - 0.13}]]
-        set pad [expr {$y + $w + 0.16}]
-    }
+    lassign [kakvec::mos::frame $type $w $x $y] corner pad
     variable dry
     if {!$dry} {
         kakvec::mos::corner {*}$corner

@@ -97,6 +97,8 @@ Vector mode (chop = 0, S1 to S4 switching at the signal frequency) keeps its own
 ## Simulation settings
 
 - Every ngspice run uses one thread.
+- The whole-macro benches simulate the core as `make pex` writes it: Magic's extraction with parallel fingers merged into one kit device (m and mult) and couplings under 1 fF grounded at both ends, except those to the chopper clocks. It runs 2.7 times faster than Magic's netlist. On top_250k at tt it read -0.187 dB against -0.177 dB, and on output_pole 1.55 MHz against 1.63 MHz (signoff sim). The grounded couplings count at both ends, so the figures lean low. kakvec_core.toml still judges Magic's own netlist.
 - Chopped DC benches use a 200 ns maximum step. Against 20 ns the averaged outputs agree within 2e-5 relative, with a fifth of the time points.
-- The lock-in benches use a maximum step of 80 ns at 78.125 kHz, 20 ns at 250 kHz and 10 ns at 1.25 MHz. Halving it at 78.125 kHz moved the magnitude by 0.0008 dB and the phase by 0.0005 degree (hand run at tt). The vector benches use a fiftieth of the signal period.
-- The start-up bench uses 50 ns.
+- The trim decks run at reltol = 3e-4 with a 1 us maximum step. Against reltol = 1e-4 the gain readings agree within 0.001 % on one sample at each corner. At the default reltol they moved by up to 0.13 % with the step limit.
+- The lock-in benches use a maximum step of 160 ns at 78.125 kHz, 40 ns at 250 kHz and 20 ns at 1.25 MHz. Against half those steps they read within 0.004 dB and 0.01 degree at 78.125 and 250 kHz, and within 0.03 dB at 1.25 MHz (signoff sim at tt). The vector benches use a fiftieth of the signal period. At 1.25 MHz they settle for 15 periods and take windows of 8, which read within 0.001 dB of 30 and 16 at tt.
+- The start-up bench uses 100 ns, which read a settling time of 3.876 us at ss_cold against 3.877 us at 50 ns.

@@ -61,6 +61,7 @@ The figures in this section are from hand runs of an AC deck of the whole macro 
 - **Headroom, attempt 3 (kept): S1, Mdp and M22 alone.** With M11, Mcr and Mtop as before, S1 and Mdp at 12/0.35 and M22 at 120/0.5 give -0.102 dB in top_250k at tt, as before the change (signoff sim). This takes two thirds of the S1 and Mdp drop off the M1 and M2 drains. Operating points of benches/core.sp at +-20 mV in (+-0.81 V out), both chop states, input common mode at vdd/2 only, give M1 and M2 31 mV or more of Vds - Vdsat at every corner (31 at ss_cold, 35 at ss, 85 C, 1.62 V), M22 42 mV at ss_cold but 55 mV into triode at ss, 85 C, 1.62 V, and M44 82 mV there (hand runs with the kit's transistor corners and typical passives). The ends of the input common-mode range were not run.
 - **Which mismatch drives the trimmed gain (finding 18).** On the first core a 1 mV step on one M2 moved the gain by -0.265 % at 27 C and 0.035 % less at 85 C, an A_N offset by -0.02 %, and M3, M4, M22, A_P, the M11 bias and the OTA offset by under 0.001 % each. The static gain with no mismatch moved only +0.02 % from 27 C, 1.8 V to 85 C, 1.62 V, so the -0.16 % of the nominal part is dynamic (chop-edge loss). Forty fixed seeds gave a pair sigma of 1.05 mV for 48/3.5, 2.2 mV for 30/1 and 2.97 mV for 21/1, and 1.4 % for a pair of resistor units. The copy pair is therefore the mismatch that drifts. Degeneration cuts its sensitivity (-0.103 %/mV at 21/1 on seven units), but the smaller gate that the bandwidth needs gives most of it back.
 - **Trimmed gain on the second cut, attempt 4 of that row (M1 and M2 42/1, kept only until attempt 5).** Ten samples a corner (signoff sim): met at tt (-0.26 to +0.18 %), -0.42 % at ss_cold and -20 C (3 of 20 outside), and -0.16 to -0.63 % at ff_hot and 85 C (7 of 20), where the static gain fell 0.38 % with no mismatch.
+- **Copy mismatch measured.** The copy sigma was an estimate of 0.24 % (0.110 %/mV on a 2.2 mV pair). `make copy-sigma` runs benches/copy.sp on the schematic core with 30 fixed seeds a corner and reads the M2 to M1 drain current ratio of each side at gain 40 and code 16, clocks held. The sigma is 1.22 and 1.24 % at tt, 1.32 and 1.33 % at ss_cold, and 1.14 and 1.17 % at ff_hot (left and right). That is three times the plan's 0.4 %. We have not split it between the devices and the degeneration units. The trim takes the copy error out at 27 C. What it leaves is the drift that gain_trimmed measures.
 - **Trimmed gain, attempt 5 (kept): 30/1.4 on seven units.** tt -0.12 to +0.16 %, ss_cold -0.456 % at -20 C (3 of 20 outside), ff_hot +0.350 % at -20 C (2 of 20), untrimmed -1.78 to +1.06 % (the CI run). The ff_hot drift is gone. What remains is the copy pair's drift at -20 C on a few samples (the 21/1 to 30/1.4 pair sigma is about twice that of 48/3.5) and the chop-edge loss, since tau0 - tauz is still 76 ns at tt against the plan's 40 ns. The next step is a larger copy area at the same W/L with the gate capacitance paid back by the OTA, or more degeneration once the M1 stack has the headroom.
 
 ## Rows still open
@@ -75,9 +76,13 @@ The figures in this section are from hand runs of an AC deck of the whole macro 
 
 - **Resistor unit not the drawn device.** The schematic unit was the generic res_high_po at w = 2.85, which Magic extracts as res_high_po_2p85, a device of another name and model. The unit is now res_high_po_2p85 with l = 2.8 (448 Ohm, with its end and body capacitance), and Rtop res_high_po_0p35 with l = 16.4. top_250k read -0.104 dB at tt on both models (signoff sim, schematic).
 - **Compensation moved out of the core.** With Cc and the gain-1 pole in a leaf of their own, ccii_loop broke the gate net between the OTA and the core alone, so the Cc path crossed the break and the margins read 50.7 to 396.8 degrees at tt. The split now keeps the compensation leaf on the core side, which gives the earlier 68.8 to 101.3 degrees.
+- **Extracted core 2.7 times slower than the schematic.** Magic's netlist keeps every finger as its own device (627 transistors, 384 once merged) and has 5,409 capacitors. Their couplings tripled the matrix fill-in and the factor time, and the fingers doubled the load time. `make pex` now runs layout/parasitics.py, which merges parallel fingers into one kit device with m and mult (so the mismatch keeps the fingers' sigma), drops shorted dummies and grounds couplings under 1 fF at both ends. Couplings to the chopper clocks are kept whatever their size, because grounding them all removed the offset that they inject. top_250k at tt took 132 s on the result and 352 s on Magic's netlist, and read -0.187 dB against -0.177 dB (signoff sim). A grounded coupling counts at both ends, so the reduced netlist carries 6.27 pF against Magic's 5.54 pF and reads slightly low.
+- **Output pole on the drawn core.** At tt the output pole reads 2.11 MHz on the schematic (61.3 kOhm with 1.23 pF), 1.63 MHz on Magic's extraction (1.59 pF) and 1.55 MHz on the reduced one (1.67 pF) (signoff sim of benches/output_pole.sp). The layout adds about 0.35 pF a side, from the tap strings and the output tracks through the channels. The lock-in rows still pass on it. Attempts 1 to 4 above were on the schematic.
 - **Supply port label off its track.** The first whole-core LVS found vdda with no devices. The top script put each channel port's label at the leftmost pin of that net in any part, which lay beyond the end of the channel's own track, so the label sat on a metal3 island. Labels now sit at the left end of their own track.
 
 ## Benches
+
+- **Trim readings moved with the step limit.** At the default reltol one chopped reading (ss_cold, -20 C, sample 10, code 11) gave a gain of 39.987 with 50 ns steps, 40.008 at 100 ns, 39.986 at 200 ns, 40.043 at 500 ns and 40.037 at 1 us. That spread of 0.13 % is half a trim step. At reltol = 1e-4 the three step limits tried (50 ns, 200 ns and 1 us) agree within 0.0001 %. The trim decks now run at 1e-4 with 1 us steps, which costs about as much CPU time as the old 200 ns decks.
 
 - **Loop gain with the wrong sign of Ti.** The first double-injection formula took the current into the core as the returned one, and gave phase margins near 270 degrees. Worked through a driver with output impedance Zo and load Zl: Ti must be the current into the driver over the current into the load, so that T = A Zl/(Zl + Zo). The loop benches now use that form.
 - **Measures on `v(outp,outn)`.** In a `.control` run, `meas` found no such vector, and a `.meas` line with `param='-x*1e6'` gave no value. The benches compute `vd = v(outp) - v(outn)` and their figures with `let` after the run.
