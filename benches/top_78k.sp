@@ -3,7 +3,8 @@
 .include macro.inc
 .include logic.inc
 .include ../ip/kakvec_amp.spice
-* A 160 ns step limit reads within 0.004 dB and 0.003 degree of 80 ns at tt, with 38 % fewer time points.
-.param fsig=78.125k nwin=32 tmax=160n
+* A 320 ns step limit reads within 0.02 dB and 0.01 degree of 80 ns and 160 ns at tt, with 60 % of
+* the time points of 160 ns.
+.param fsig=78.125k nwin=32 tmax=320n
 .include lockin.inc
 .end

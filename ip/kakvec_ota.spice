@@ -12,7 +12,7 @@ Xmnbn vbn vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=12 ad=0.435 as=0.435 pd=
 Xmnbp vcp vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=12 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ copies 0.6 uA into the replica
 * The replica cascode sits one IR drop below vdda, so the fold sources get
 * about 0.2 V at every corner and the rest of the headroom goes to the cascode.
-Xrcp vdda rcp vssa sky130_fd_pr__res_high_po w=0.35 l=383 $ about 0.23 V drop at 0.6 uA
+Xrcp vdda rcp vssa sky130_fd_pr__res_high_po w=0.35 l=408 $ about 0.245 V drop at 0.6 uA, fold sources 98 mV from triode at ss_cold
 Xmpbp vcp vcp rcp vdda sky130_fd_pr__pfet_01v8 w=3.5 l=1.5 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ cascode density at 0.6 uA
 
 * SWITCH REFERENCE
@@ -51,8 +51,8 @@ Xrsr sr vssa vssa sky130_fd_pr__res_high_po w=0.35 l=18
 * CASCODE BOOSTERS
 * Each booster holds its fold node at its own vgs, which is lowest where the
 * output sits highest (ff_hot) and highest where the output sits lowest (ss_cold).
-Xmbl gl fl vssa vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds the mirror drain at its own vgs
-Xmbr gr fr vssa vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xmbl gl fl vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the mirror drain at its own vgs, long for 100 mV of margin at ff_hot
+Xmbr gr fr vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmpbl gl ib vdda vdda sky130_fd_pr__pfet_01v8 w=6.4 l=4 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ 0.5 uA
 Xmpbr gr ib vdda vdda sky130_fd_pr__pfet_01v8 w=6.4 l=4 ad=1.856 as=1.856 pd=13.38 ps=13.38
 

@@ -28,6 +28,8 @@ Each entry is a failure met while designing, with its cause and its fix. The ent
 - **OTA phase margin 32 degrees with the n pair on.** Only 1.25 uA was left in the top cascode. The fold sources were raised to 6.25 uA.
 - **Bias reference stayed off** on the supply ramp at tt and ss without help. About 0.13 uA of ibias is pulled out of its pfet diode.
 - **OTA gain 78.3 dB at ff, 85 C, 1.62 V, passives low, 0.5 V input common mode.** The 0.6 uA cascode-bias copy (Xmnbp, 0.42/12) was out of saturation at every 1.62 V corner, so the fold sources got 0.23 V instead of 0.28 V. Xmnbn and Xmnbp went to 1.5/12, Xmpbn to W = 7 and the replica resistor to l = 383: 80.7 dB there, 0.3 uA less OTA current (crossing runs of ota.sp).
+- **OTA output margin, attempt 2 (kept): longer boosters.** On the drawn core the degenerated mirror drain sat 26 mV from triode at ff_hot, with 79.1 dB of OTA gain, because the lvt booster that holds it has its lowest Vgs there (ccii_loop, CI run). Attempt 1 was M1 and M2 at 30/1.4 (see the output pole section). The boosters went from 4/1 to 1/4, which raises their Vgs by about 90 mV: the mirror keeps 190 mV at ff_hot, and the least margin there is 119 mV on the p side. ss_cold stayed at 87 mV on the fold source (signoff sim of ccii_loop at each corner).
+- **OTA output margin, attempt 3 (kept): more replica drop.** The replica resistor went from l = 383 to 408, for about 15 mV more drop under the fold sources. The least margin is now 98.5 mV at ss_cold (fold source), 100.9 mV at ff_hot (p cascode) and 118.6 mV at tt, with 91.7, 79.05 and 91.0 dB of OTA gain. The p side of the fold shares about 240 mV at ff_hot between its source and its cascode, so the replica only moves margin from one corner to the other. The CCII margins stay at 60.2 degrees or more, the CMFB at 63.8 and the boosters at 62.4 at ff_hot, and the noise at ss_cold reads 67.6 nV/rtHz.
 - **CMFB loop phase margin 22 degrees** at tt (crossover 5.8 MHz, just above the boosters' unity-gain frequency). The CMFB diode mirrors into M4b at a quarter (W = 0.5 against 2), so the CMFB steers about 0.9 uA a side and M4a carries the rest. The margin is now 60 degrees at tt.
 
 ## Core
