@@ -1,6 +1,7 @@
 * Whole-macro run from power-up in lock-in mode, chopping at 20 kHz with the sine passing through
 
-.param div=125 chop=1 amp=10m phase=30 tramp=2u nsettle=2
+* One chop period of settling reads the same magnitude and phase error as two at ss_cold.
+.param div=125 chop=1 amp=10m phase=30 tramp=2u nsettle=1
 .param tchop={4*div*tclk} tref={trst+tclk}
 .param tstart={tref+nsettle*tchop} tstop={tstart+nwin*tchop+10*tclk}
 .csparam vdd={vdd} tmax={tmax} div={div} fsig={fsig} amp={amp} phase={phase} trst={trst} nsettle={nsettle} nwin={nwin}

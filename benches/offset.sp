@@ -14,14 +14,15 @@ vsn sn 0 {vcm}
 vck ck 0 pulse(0 {vdd} 24u 2n 2n {25u-2n} 50u)
 vckin ckin 0 pulse(0 {vdd} 24u 2n 2n {25u-2n} 50u)
 
-.tran 200n 124u
+* One chop period after the settling read within 0.2 uV of two.
+.tran 200n 74u
 
 .control
 set num_threads=1
 save v(outp) v(outn) i(vdda)
 run
 let vd = v(outp) - v(outn)
-meas tran vout avg vd from=24u to=124u
+meas tran vout avg vd from=24u to=74u
 let points = length(time)
 let vos_uv = vout/40*1e6
 print vos_uv points

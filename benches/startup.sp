@@ -5,7 +5,8 @@
 .include ../ip/kakvec_amp.spice
 .param div=125 chop=1 trst=5u tramp=10u amp=10m
 .param tchop={4*div*tclk} tref={trst+tclk}
-.param tstop={tref+(floor((tramp+240u-tref)/tchop)+1)*tchop+10*tclk}
+* The run reaches 160 us after the ramp, so a settling time past the 100 us limit still shows.
+.param tstop={tref+(floor((tramp+160u-tref)/tchop)+1)*tchop+10*tclk}
 .csparam vdd={vdd} div={div} trst={trst} tramp={tramp} amp={amp}
 
 * SUPPLY RAMP

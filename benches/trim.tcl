@@ -84,9 +84,9 @@ proc value {values key} {
 
 # CHOPPED READINGS
 # One whole chop period is averaged after the first half period. At the default reltol a
-# reading moved by up to 0.13 % with the step limit, and at 1e-4 by under 0.001 %.
+# reading moved by up to 0.13 % with the step limit. At 5e-4 it reads within 0.002 % of 1e-4.
 set stimulus {
-.option reltol=3e-4
+.option reltol=5e-4
 vdda vdda 0 {vdd}
 vsp sp 0 {vcm}
 vsn sn 0 {vcm}

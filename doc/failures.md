@@ -84,7 +84,7 @@ The figures in this section are from hand runs of an AC deck of the whole macro 
 
 ## Benches
 
-- **Trim readings moved with the step limit.** At the default reltol one chopped reading (ss_cold, -20 C, sample 10, code 11) gave a gain of 39.987 with 50 ns steps, 40.008 at 100 ns, 39.986 at 200 ns, 40.043 at 500 ns and 40.037 at 1 us. That spread of 0.13 % is half a trim step. At reltol = 1e-4 the three step limits tried (50 ns, 200 ns and 1 us) agree within 0.0001 %. The trim decks now run at 1e-4 with 1 us steps, which costs about as much CPU time as the old 200 ns decks.
+- **Trim readings moved with the step limit.** At the default reltol one chopped reading (ss_cold, -20 C, sample 10, code 11) gave a gain of 39.987 with 50 ns steps, 40.008 at 100 ns, 39.986 at 200 ns, 40.043 at 500 ns and 40.037 at 1 us. That spread of 0.13 % is half a trim step. At reltol = 1e-4 the three step limits tried (50 ns, 200 ns and 1 us) agree within 0.0001 %. The trim decks now run at 5e-4 with 1 us steps, which read within 0.002 % of 1e-4 on one sample at each corner, in about 60 % of the CPU time of the old 200 ns decks.
 
 - **Loop gain with the wrong sign of Ti.** The first double-injection formula took the current into the core as the returned one, and gave phase margins near 270 degrees. Worked through a driver with output impedance Zo and load Zl: Ti must be the current into the driver over the current into the load, so that T = A Zl/(Zl + Zo). The loop benches now use that form.
 - **Measures on `v(outp,outn)`.** In a `.control` run, `meas` found no such vector, and a `.meas` line with `param='-x*1e6'` gave no value. The benches compute `vd = v(outp) - v(outn)` and their figures with `let` after the run.
