@@ -88,8 +88,10 @@ proc value {values key} {
 set stimulus {
 .option reltol=5e-4
 vdda vdda 0 {vdd}
-vsp sp 0 {vcm}
-vsn sn 0 {vcm}
+vdiff vdiff 0 0
+vcmi cmi 0 {vcm}
+esp sp cmi vdiff 0 0.5
+esn sn cmi vdiff 0 -0.5
 vck ck 0 pulse(0 {vdd} 0 2n 2n {25u-2n} 50u)
 vckin ckin 0 pulse(0 {vdd} 0 2n 2n {25u-2n} 50u)
 }
@@ -100,7 +102,7 @@ proc setting {code vin supply} {
     for {set one 0} {$one <= $::kakvec::trim::last_code} {incr one} {
         append text "alter vt$one dc=[expr {$one == $code ? $supply : 0}]\n"
     }
-    append text "alter vsp dc=[expr {0.9 + $vin / 2.0}]\nalter vsn dc=[expr {0.9 - $vin / 2.0}]\n"
+    append text "alter vdiff dc=$vin\n"
     return $text
 }
 
@@ -131,10 +133,11 @@ puts "code_needed = [::kakvec::trim::needed $measured]"
 puts "code = $code"
 
 # GAIN AND STEPS AT THE ROW'S CONDITIONS
-# The trimmed code is read chopped. The steps and the untrimmed gain come from operating
-# points in the same run, which are unchopped in the crossed state because the clock
-# sources start low. The untrimmed gain is the chopped one scaled by the static ratio of
-# the two codes, which moves the chop-edge loss by under 0.01 %.
+# The trimmed code is read chopped. The steps and the untrimmed gain come from a DC sweep
+# of the input at each code in the same run, unchopped in the crossed state because the
+# clock sources start low. One sweep of both inputs needs one operating point from scratch
+# where two separate points need two. The untrimmed gain is the chopped one scaled by the
+# static ratio of the two codes.
 set statics {}
 foreach one [list [expr {$code - 1}] $code [expr {$code + 1}] $default] {
     if {$one >= 0 && $one <= $::kakvec::trim::last_code} {
@@ -144,9 +147,8 @@ foreach one [list [expr {$code - 1}] $code [expr {$code + 1}] $default] {
 set statics [lsort -unique -integer $statics]
 set control [string range [chopped_control $code $env(SIGNOFF_VDD)] 0 end-5]
 foreach one $statics {
-    foreach sign {plus minus} vin [list $input -$input] {
-        append control "[setting $one $vin $env(SIGNOFF_VDD)]op\nlet s_${sign}_$one = v(outp)-v(outn)\nprint s_${sign}_$one\n"
-    }
+    append control "[setting $one 0 $env(SIGNOFF_VDD)]dc vdiff -$input $input [expr {2 * $input}]\n"
+    append control "let vd = v(outp) - v(outn)\nlet s_plus_$one = vd\[1\]\nlet s_minus_$one = vd\[0\]\nprint s_plus_$one s_minus_$one\n"
 }
 append control ".endc"
 set values [run trim_check [deck "trim check" $header "$stimulus\n$control"]]
