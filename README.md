@@ -35,34 +35,35 @@ div, quad and chop are taken at the counter's wrap. After reset the first clk ed
 
 ## Results
 
-Every figure below is from one whole `signoff run` of each configuration in a clean clone (the CI run of the drawn core), at tt, ss_cold (ss, 1.62 V, -20 C) and ff_hot (ff, 1.98 V, 85 C). The core is simulated from its Magic extraction (capacitance only) and the other blocks from their schematics, which signoff's table calls "on the schematic". The worst corner is given. Rows that name a frequency run in lock-in mode (chop = 1, 20 kHz, digital correlation of the output over whole chop periods) unless the row says vector mode.
+Every figure below is from one whole `signoff run` of each configuration in a clean clone (the CI run of commit a747c3a), at tt, ss_cold (ss, 1.62 V, -20 C) and ff_hot (ff, 1.98 V, 85 C). The whole-macro configuration simulates the core from a reduced form of its Magic extraction (`make pex`: parallel fingers merged, couplings under 1 fF grounded except those to the chopper clocks), and the other blocks from their schematics. signoff's table calls this "on the schematic" because the other blocks are schematics. kakvec_core.toml judges Magic's own netlist. The worst corner is given. Rows that name a frequency run in lock-in mode (chop = 1, 20 kHz, digital correlation of the output over whole chop periods) unless the row says vector mode.
 
 | row | limit | figure | bench | worst at | status |
 |---|---|---|---|---|---|
-| demodulated magnitude error, 250 kHz | within 1 dB | -0.251 dB | top_250k | ss_cold | met |
-| demodulated phase error, 78.125 kHz | within 10 deg | -6.36 deg | top_78k | ss_cold | met |
-| trimmed gain error, 10 samples, -20 C and 85 C | within 0.3 % | +0.531 % | trim | ss_cold, -20 C | missed (3 of 60) |
-| untrimmed gain error (printed) | none | -0.33 to +1.22 % | trim | | |
-| chopped offset, mean + 3 sigma, 30 samples | 100 uV | 20.8 uV | offset | tt | met |
-| output change over input common mode | 1 % | 0.140 % | cm_sweep | ff_hot | met |
-| input-referred noise at 10 kHz (estimate) | 80 nV/rtHz | 67.5 nV/rtHz | noise | ss_cold | met |
+| demodulated magnitude error, 250 kHz | within 1 dB | -0.261 dB | top_250k | ss_cold | met |
+| demodulated phase error, 78.125 kHz | within 10 deg | -6.52 deg | top_78k | ss_cold | met |
+| trimmed gain error, 10 samples, -20 C and 85 C | within 0.3 % | -0.452 % | trim | ss_cold, -20 C, sample 7 | missed (4 of 60) |
+| untrimmed gain error (printed) | none | -0.91 to +1.57 % | trim | | |
+| chopped offset, mean + 3 sigma, 30 samples | 100 uV | 22.0 uV | offset | tt | met |
+| output change over input common mode | 1 % | 0.109 % | cm_sweep | ss_cold | met |
+| input-referred noise at 10 kHz (estimate) | 80 nV/rtHz | 67.6 nV/rtHz | noise | ss_cold | met |
 | analog supply current | 180 uA | 167.7 uA | supply | tt | met |
-| magnitude error, 1.25 MHz (stretch) | within 3 dB | -4.82 dB | top_1m25 | ss_cold | missed |
-| offset drift, 10 samples (stretch) | 1 uV/C | -0.042 uV/C | drift | tt | met |
-| whole circuit at 78.125 kHz, tt | within 1 dB | -0.006 dB | top_78k | tt | met |
-| whole circuit at 78.125 kHz, every corner | within 1 dB | -0.016 dB | top_78k | ss_cold | met |
-| start-up after a 10 us ramp | 100 us | 3.9 us | startup | ss_cold | met |
-| CCII loop phase margin, gains 1 to 40 | 45 deg | 62.7 deg | ccii_loop | ss_cold, gain 20 | met |
-| CMFB loop phase margin | 45 deg | 62.8 deg | cmfb_loop | ff_hot | met |
-| A_N booster phase margin | 45 deg | 72.9 deg | booster_loop | tt | met |
-| A_P booster phase margin | 45 deg | 62.1 deg | booster_loop | ff_hot | met |
-| vector mode, magnitude error at 78.125 kHz (own row) | within 1 dB | 0.204 dB | vector_78k | ss_cold | met |
-| vector mode, phase error at 78.125 kHz (own row) | within 10 deg | -2.61 deg | vector_78k | ss_cold | met |
-| vector mode, magnitude error at 1.25 MHz (own row, stretch) | within 3 dB | -0.32 dB | vector_1m25 | ss_cold | met |
-| core alone, smaller booster margin (`signoff/kakvec_core.toml`, extracted) | 45 deg | 62.1 deg | core_booster | ff_hot | met |
+| magnitude error, 1.25 MHz (stretch) | within 3 dB | -4.97 dB | top_1m25 | ss_cold | missed |
+| offset drift, 10 samples (stretch) | 1 uV/C | 0.037 uV/C | drift | tt | met |
+| whole circuit at 78.125 kHz, tt | within 1 dB | -0.023 dB | top_78k | tt | met |
+| whole circuit at 78.125 kHz, every corner | within 1 dB | -0.032 dB | top_78k | ss_cold | met |
+| start-up after a 10 us ramp | 100 us | 3.5 us | startup | ss_cold | met |
+| CCII loop phase margin, gains 1 to 40 | 45 deg | 60.2 deg | ccii_loop | ss_cold, gain 20 | met |
+| CMFB loop phase margin | 45 deg | 63.8 deg | cmfb_loop | ff_hot | met |
+| A_N booster phase margin | 45 deg | 73.0 deg | booster_loop | tt | met |
+| A_P booster phase margin | 45 deg | 62.4 deg | booster_loop | ff_hot | met |
+| output pole at gain 40 (own row) | 2 MHz | 1.28 MHz | output_pole | ss_cold | missed |
+| vector mode, magnitude error at 78.125 kHz (own row) | within 1 dB | 0.205 dB | vector_78k | ss_cold | met |
+| vector mode, phase error at 78.125 kHz (own row) | within 10 deg | -2.59 deg | vector_78k | ss_cold | met |
+| vector mode, magnitude error at 1.25 MHz (own row, stretch) | within 3 dB | -0.27 dB | vector_1m25 | ss_cold | met |
+| core alone, smaller booster margin (`signoff/kakvec_core.toml`, Magic's extraction) | 45 deg | 62.1 deg | core_booster | ff_hot | met |
 | core alone, DRC (KLayout and Magic) and LVS | zero errors, match | zero errors, match | drc, lvs | | met, SIGNOFF PASS |
 
-The noise figure is an estimate from `.noise` of the circuit with its switches held, because ngspice has no periodic noise analysis and its devices are silent in a transient. Every whole-macro figure counts only because its bench counted the clk cycles of every ck period in its windows and found no rejected-step message in its log. Two planted faults are caught: a CMFB pair with its inputs swapped (the CMFB loop bench at tt prints -180 degrees) and a channel track pitch equal to the track width in the layout script (LVS). The CI run took 46.6 minutes and 316 CPU-minutes on 8 cores, over the 30 minutes and 90 CPU-minutes aimed at, because the extracted core slows every transient (pending row `ci_time`). The real-number model, the logic's bench, reset test and flow, the trim procedure's tests and the datasheet are not built yet. They stand in `signoff/pending` with every unmet row.
+The noise figure is an estimate from `.noise` of the circuit with its switches held, because ngspice has no periodic noise analysis and its devices are silent in a transient. Every whole-macro figure counts only because its bench counted the clk cycles of every ck period in its windows and found no rejected-step message in its log. Two planted faults are caught: a CMFB pair with its inputs swapped (the CMFB loop bench at tt prints -180 degrees) and a channel track pitch equal to the track width in the layout script (LVS). That CI run took 16.1 minutes of wall time and 96.3 CPU-minutes on 8 cores, against the 30 minutes and 90 CPU-minutes aimed at (pending row `ci_time`). The M1 to M2 copy mismatch is measured outside CI by `make copy-sigma` (1.14 to 1.33 % a side, pending row `copy_sigma`). The real-number model, the logic's bench, reset test and flow, the trim procedure's tests and the datasheet are not built yet. They stand in `signoff/pending` with every unmet row.
 
 ## Running it
 
@@ -72,8 +73,10 @@ The project needs ngspice 45 with its XSPICE code models and `ivlng.vpi` (d_cosi
 |---|---|
 | `make demo` | builds the logic and runs the whole macro in lock-in mode at 78.125 kHz at tt, printing I, Q, magnitude and phase |
 | `make layout` | draws the core in Magic from `layout/kakvec_core.tcl` and writes its cells and GDS under `build/layout` |
+| `make pex` | extracts the core with `signoff extract` and writes the reduced netlist that the whole-macro benches simulate, `build/pex/kakvec_core.spice` |
+| `make copy-sigma` | runs the M1 to M2 copy at 30 fixed seeds a corner on the schematic core and prints the sigma of each side |
 | `make layout-png` | redraws `doc/kakvec_core_layout.png` from that GDS with KLayout (needs `PYTHON_EXE`) |
-| `make test` | builds the logic and the layout and runs `signoff run` on each configuration in `signoff/` (the CI test command) |
+| `make test` | builds the logic, the layout and the reduced extraction and runs `signoff run` on each configuration in `signoff/` (the CI test command) |
 | `make thresholds` | the one-device threshold table of the design notes |
 
 `.ci/run` installs the Debian packages it uses and runs `make test`. `make demo` prints `i_mv`, `q_mv`, `mag_mv` and `phase_deg` for a 10 mV, 30 degree input (ideal magnitude 400 mV), with the errors against them.

@@ -82,6 +82,16 @@ The figures in this section are from hand runs of an AC deck of the whole macro 
 - **Output pole on the drawn core.** At tt the output pole reads 2.11 MHz on the schematic (61.3 kOhm with 1.23 pF), 1.63 MHz on Magic's extraction (1.59 pF) and 1.55 MHz on the reduced one (1.67 pF) (signoff sim of benches/output_pole.sp). The layout adds about 0.35 pF a side, from the tap strings and the output tracks through the channels. The lock-in rows still pass on it. Attempts 1 to 4 above were on the schematic.
 - **Supply port label off its track.** The first whole-core LVS found vdda with no devices. The top script put each channel port's label at the leftmost pin of that net in any part, which lay beyond the end of the channel's own track, so the label sat on a metal3 island. Labels now sit at the left end of their own track.
 
+## CI time
+
+The issue aims CI at 30 minutes on 8 cores and the whole signoff run at 90 CPU-minutes. The CPU-minutes are the user and system time of `.ci/run` on a clean clone, build included.
+
+- **Drawn core, first CI runs.** 46.6 and 60.3 minutes, 316 and 399 CPU-minutes. Every whole-macro transient ran about 2.5 times slower on Magic's netlist, and the trim bench's 60 runs took 28 minutes of wall time.
+- **Attempt 1: the reduced extraction.** With `make pex` (see Layout) the kakvec configuration alone took 16.6 minutes and 113 CPU-minutes (signoff run, by hand). The trim bench was 68 of them.
+- **Attempt 2: the trim bench.** The reading at 27 C and 1.8 V is one deck for both temperatures of a sample, so the first run to finish it leaves its log for the other (30 of 60 runs took it so in CI). The untrimmed gain comes from static ratios instead of two more chopped readings, and the decks run at 1 us steps with a tighter reltol. CI took 15.9 minutes and 92 CPU-minutes. A second CI run of the same work with the OTA margin attempts and 320 ns steps at 78.125 kHz took 16.5 minutes and 99.9 CPU-minutes, so the CPU time of one run moves by several percent on this machine.
+- **Attempt 3: shorter runs.** One settling chop period ahead of the lock-in windows, one averaged chop period in the offset and drift benches, a start-up run to 160 us after the ramp, and reltol 5e-4 in the trim decks (each checked against the longer form, see the design notes). CI took 15.2 minutes and 93.6 CPU-minutes. The trim bench was still about 43 of them, and half of its check decks went to eight operating points that each started from scratch with gmin stepping.
+- **Attempt 4: one DC sweep a code.** The trim check reads its static gains from a two-point DC sweep of the input at each code, which needs one operating point from scratch where two separate points needed two. The figures of three samples at tt and 85 C are unchanged to the fifth digit. CI took 16.1 minutes and 96.3 CPU-minutes, inside the spread of the runs before, so the saving does not show against this machine's run-to-run variation. The bench figures were the same as in attempt 3. What is left is mostly the 60 trim runs and the kit's model files, which every ngspice start parses in about 7 s (about 150 starts in a run).
+
 ## Benches
 
 - **Trim readings moved with the step limit.** At the default reltol one chopped reading (ss_cold, -20 C, sample 10, code 11) gave a gain of 39.987 with 50 ns steps, 40.008 at 100 ns, 39.986 at 200 ns, 40.043 at 500 ns and 40.037 at 1 us. That spread of 0.13 % is half a trim step. At reltol = 1e-4 the three step limits tried (50 ns, 200 ns and 1 us) agree within 0.0001 %. The trim decks now run at 5e-4 with 1 us steps, which read within 0.002 % of 1e-4 on one sample at each corner, in about 60 % of the CPU time of the old 200 ns decks.
