@@ -84,7 +84,7 @@ copy-sigma:
 	mkdir -p $(BUILD)/copy
 	{ echo 'include = "signoff/kakvec.limits.toml"'; \
 	  echo '[library]'; \
-	  echo 'cells = ["kakvec_ota", "kakvec_core", "kakvec_comp", "kakvec_cmfb", "kakvec_chop", "kakvec_bias", "kakvec_clkdrv"]'; \
+	  grep '^cells = ' signoff/kakvec.toml; \
 	  echo 'schematic = "ip/{cell}.spice"'; \
 	  echo '[[bench]]'; echo 'name = "copy"'; echo 'deck = "benches/copy.sp"'; } > $(BUILD)/copy/copy.toml
 	for corner in tt ss_cold ff_hot; do \

@@ -1,6 +1,6 @@
 * Whole-macro run from power-up in lock-in mode, chopping at 20 kHz with the sine passing through
 
-* One chop period of settling reads the same magnitude and phase error as two at ss_cold.
+* One chop period of settling gave the same top_250k magnitude and phase error as two at ss_cold.
 .param div=125 chop=1 amp=10m phase=30 tramp=2u nsettle=1
 .param tchop={4*div*tclk} tref={trst+tclk}
 .param tstart={tref+nsettle*tchop} tstop={tstart+nwin*tchop+10*tclk}

@@ -42,7 +42,7 @@ Every figure below is from one whole `signoff run` of each configuration in a cl
 | demodulated magnitude error, 250 kHz | within 1 dB | -0.261 dB | top_250k | ss_cold | met |
 | demodulated phase error, 78.125 kHz | within 10 deg | -6.52 deg | top_78k | ss_cold | met |
 | trimmed gain error, 10 samples, -20 C and 85 C | within 0.3 % | -0.452 % | trim | ss_cold, -20 C, sample 7 | missed (4 of 60) |
-| untrimmed gain error (printed) | none | -0.91 to +1.57 % | trim | | |
+| untrimmed gain error (printed, the trimmed reading scaled by the static gain ratio of the two codes) | none | -0.91 to +1.57 % | trim | | |
 | chopped offset, mean + 3 sigma, 30 samples | 100 uV | 22.0 uV | offset | tt | met |
 | output change over input common mode | 1 % | 0.109 % | cm_sweep | ss_cold | met |
 | input-referred noise at 10 kHz (estimate) | 80 nV/rtHz | 67.6 nV/rtHz | noise | ss_cold | met |

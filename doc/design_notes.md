@@ -100,6 +100,6 @@ Vector mode (chop = 0, S1 to S4 switching at the signal frequency) keeps its own
 - The whole-macro benches simulate the core as `make pex` writes it: Magic's extraction with parallel fingers merged into one kit device (m and mult) and couplings under 1 fF grounded at both ends, except those to the chopper clocks. It runs 2.7 times faster than Magic's netlist. On top_250k at tt it read -0.187 dB against -0.177 dB, and on output_pole 1.55 MHz against 1.63 MHz (signoff sim). The grounded couplings count at both ends, so the figures lean low. kakvec_core.toml still judges Magic's own netlist.
 - Chopped DC benches use a 200 ns maximum step. Against 20 ns the averaged outputs agree within 2e-5 relative, with a fifth of the time points. The offset and drift benches average one chop period after 24 us of settling. Against two periods the offset moved by under 0.2 uV on two samples at tt, and the drift by about 0.015 uV/C.
 - The trim decks run at reltol = 5e-4 with a 1 us maximum step. Against reltol = 1e-4 the gain readings agree within 0.002 % on one sample at each corner. At the default reltol they moved by up to 0.13 % with the step limit.
-- The lock-in benches use a maximum step of 320 ns at 78.125 kHz, 40 ns at 250 kHz and 20 ns at 1.25 MHz. Against half and a quarter of those steps they read within 0.02 dB and 0.01 degree at 78.125 kHz, against half within 0.003 dB and 0.03 degree at 250 kHz and 0.03 dB at 1.25 MHz (signoff sim at tt). The vector benches use a fiftieth of the signal period. At 1.25 MHz they settle for 15 periods and take windows of 8, which read within 0.001 dB of 30 and 16 at tt.
+- The lock-in benches use a maximum step of 320 ns at 78.125 kHz, 40 ns at 250 kHz and 20 ns at 1.25 MHz. Against half those steps they read within 0.02 dB and 0.01 degree at 78.125 kHz, 0.003 dB and 0.01 degree at 250 kHz and 0.03 dB at 1.25 MHz (signoff sim at tt). The vector benches use a fiftieth of the signal period. At 1.25 MHz they settle for 15 periods and take windows of 8, which read within 0.001 dB of 30 and 16 at tt.
 - The start-up bench uses 100 ns, which read a settling time of 3.876 us at ss_cold against 3.877 us at 50 ns. Its run ends 160 us after the ramp. Against a run to 240 us it read 3.46 us against 3.88 us at ss_cold, because the final value that the averages are held to moves with a slow tail.
 - The lock-in benches settle for one chop period before their windows. At ss_cold, top_250k read the same magnitude and phase error as with two.

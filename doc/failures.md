@@ -28,7 +28,7 @@ Each entry is a failure met while designing, with its cause and its fix. The ent
 - **OTA phase margin 32 degrees with the n pair on.** Only 1.25 uA was left in the top cascode. The fold sources were raised to 6.25 uA.
 - **Bias reference stayed off** on the supply ramp at tt and ss without help. About 0.13 uA of ibias is pulled out of its pfet diode.
 - **OTA gain 78.3 dB at ff, 85 C, 1.62 V, passives low, 0.5 V input common mode.** The 0.6 uA cascode-bias copy (Xmnbp, 0.42/12) was out of saturation at every 1.62 V corner, so the fold sources got 0.23 V instead of 0.28 V. Xmnbn and Xmnbp went to 1.5/12, Xmpbn to W = 7 and the replica resistor to l = 383: 80.7 dB there, 0.3 uA less OTA current (crossing runs of ota.sp).
-- **OTA output margin, attempt 2 (kept): longer boosters.** On the drawn core the degenerated mirror drain sat 26 mV from triode at ff_hot, with 79.1 dB of OTA gain, because the lvt booster that holds it has its lowest Vgs there (ccii_loop, CI run). Attempt 1 was M1 and M2 at 30/1.4 (see the output pole section). The boosters went from 4/1 to 1/4, which raises their Vgs by about 90 mV: the mirror keeps 190 mV at ff_hot, and the least margin there is 119 mV on the p side. ss_cold stayed at 87 mV on the fold source (signoff sim of ccii_loop at each corner).
+- **OTA output margin, attempt 2 (kept): longer boosters.** On the drawn core the degenerated mirror drain sat 26 mV from triode at ff_hot, with 79.1 dB of OTA gain, because the lvt booster that holds it has its lowest Vgs there (ccii_loop, CI run). Attempt 1 was M1 and M2 at 30/1.4 (see the output pole section). The boosters went from 4/1 to 1/4, which raises their Vgs. The least margin at ff_hot rose to 119 mV, now on the p side, and the mirror read 190 mV there after attempt 3, which changes only the p side. ss_cold stayed at 87 mV on the fold source (signoff sim of ccii_loop at each corner).
 - **OTA output margin, attempt 3 (kept): more replica drop.** The replica resistor went from l = 383 to 408, for about 15 mV more drop under the fold sources. The least margin is now 98.5 mV at ss_cold (fold source), 100.9 mV at ff_hot (p cascode) and 118.6 mV at tt, with 91.7, 79.05 and 91.0 dB of OTA gain. The p side of the fold shares about 240 mV at ff_hot between its source and its cascode, so the replica only moves margin from one corner to the other. The CCII margins stay at 60.2 degrees or more, the CMFB at 63.8 and the boosters at 62.4 at ff_hot, and the noise at ss_cold reads 67.6 nV/rtHz.
 - **CMFB loop phase margin 22 degrees** at tt (crossover 5.8 MHz, just above the boosters' unity-gain frequency). The CMFB diode mirrors into M4b at a quarter (W = 0.5 against 2), so the CMFB steers about 0.9 uA a side and M4a carries the rest. The margin is now 60 degrees at tt.
 
@@ -87,7 +87,7 @@ The figures in this section are from hand runs of an AC deck of the whole macro 
 The issue aims CI at 30 minutes on 8 cores and the whole signoff run at 90 CPU-minutes. The CPU-minutes are the user and system time of `.ci/run` on a clean clone, build included.
 
 - **Drawn core, first CI runs.** 46.6 and 60.3 minutes, 316 and 399 CPU-minutes. Every whole-macro transient ran about 2.5 times slower on Magic's netlist, and the trim bench's 60 runs took 28 minutes of wall time.
-- **Attempt 1: the reduced extraction.** With `make pex` (see Layout) the kakvec configuration alone took 16.6 minutes and 113 CPU-minutes (signoff run, by hand). The trim bench was 68 of them.
+- **Attempt 1: the reduced extraction.** With `make pex` (see Layout) the kakvec configuration alone took 19.2 minutes (signoff run by hand, CPU time not taken), and its trim runs added up to about 68 minutes. With the first trim changes of attempt 2 it took 16.6 minutes and 113 CPU-minutes.
 - **Attempt 2: the trim bench.** The reading at 27 C and 1.8 V is one deck for both temperatures of a sample, so the first run to finish it leaves its log for the other (30 of 60 runs took it so in CI). The untrimmed gain comes from static ratios instead of two more chopped readings, and the decks run at 1 us steps with a tighter reltol. CI took 15.9 minutes and 92 CPU-minutes. A second CI run of the same work with the OTA margin attempts and 320 ns steps at 78.125 kHz took 16.5 minutes and 99.9 CPU-minutes, so the CPU time of one run moves by several percent on this machine.
 - **Attempt 3: shorter runs.** One settling chop period ahead of the lock-in windows, one averaged chop period in the offset and drift benches, a start-up run to 160 us after the ramp, and reltol 5e-4 in the trim decks (each checked against the longer form, see the design notes). CI took 15.2 minutes and 93.6 CPU-minutes. The trim bench was still about 43 of them, and half of its check decks went to eight operating points that each started from scratch with gmin stepping.
 - **Attempt 4: one DC sweep a code.** The trim check reads its static gains from a two-point DC sweep of the input at each code, which needs one operating point from scratch where two separate points needed two. The figures of three samples at tt and 85 C are unchanged to the fifth digit. CI took 16.1 minutes and 96.3 CPU-minutes, inside the spread of the runs before, so the saving does not show against this machine's run-to-run variation. The bench figures were the same as in attempt 3. What is left is mostly the 60 trim runs and the kit's model files, which every ngspice start parses in about 7 s (about 150 starts in a run).
