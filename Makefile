@@ -2,7 +2,7 @@ SHELL := /bin/bash
 KIT := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 BUILD := build
 
-.PHONY: all logic layout pex layout-png demo test thresholds copy-sigma clean
+.PHONY: all logic layout pex layout-png demo test thresholds copy-sigma follower clean
 
 all: logic layout pex
 
@@ -61,6 +61,7 @@ demo: logic
 
 # TESTS
 test: logic layout pex
+	tclsh tests/follower_table.test
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; \
@@ -77,18 +78,42 @@ thresholds:
 	  ngspice -b $(BUILD)/thresholds/$$1.sp 2>&1 | grep '\[vth\]'; \
 	done
 
-# COPY MISMATCH
-# Device currents are probed by name, so this sweep runs the schematic core in a
-# configuration of its own, outside CI.
-copy-sigma:
-	mkdir -p $(BUILD)/copy
+# SWEEPS OUTSIDE CI
+# Device currents are probed by name, so these sweeps run the schematic core in a
+# configuration of their own.
+SWEEPS := $(BUILD)/sweeps/sweeps.toml
+
+$(SWEEPS): signoff/kakvec.toml
+	mkdir -p $(@D)
 	{ echo 'include = "signoff/kakvec.limits.toml"'; \
 	  echo '[library]'; \
 	  grep '^cells = ' signoff/kakvec.toml; \
 	  echo 'schematic = "ip/{cell}.spice"'; \
-	  echo '[[bench]]'; echo 'name = "copy"'; echo 'deck = "benches/copy.sp"'; } > $(BUILD)/copy/copy.toml
+	  echo '[[bench]]'; echo 'name = "copy"'; echo 'deck = "benches/copy.sp"'; \
+	  echo '[[bench]]'; echo 'name = "follower"'; echo 'deck = "benches/follower.sp"'; } > $@
+
+copy-sigma: $(SWEEPS)
 	for corner in tt ss_cold ff_hot; do \
-	  signoff sim $(BUILD)/copy/copy.toml copy --corner $$corner --samples 30 --out $(BUILD)/copy/$$corner | grep '^copy'; \
+	  signoff sim $(SWEEPS) copy --corner $$corner --samples 30 --out $(BUILD)/copy/$$corner | grep '^copy' || exit 1; \
+	done
+
+# The nominal part at every corner, then ten samples at tt, each at the three supplies and
+# temperatures. A run with mismatch takes about a CPU-minute, so the samples at the other
+# corners are asked for by name (FOLLOWER_SAMPLE_CORNERS="tt ss_cold ff_hot").
+FOLLOWER_CORNERS ?= tt ss_cold ff_hot
+FOLLOWER_SAMPLE_CORNERS ?= tt
+FOLLOWER_AT := --at "temp=-20,27,85" --at "vdd=1.62,1.8,1.98"
+SIM_JOBS ?= $(shell nproc)
+
+follower: $(SWEEPS)
+	for run in $(addsuffix :0,$(FOLLOWER_CORNERS)) $(addsuffix :10,$(FOLLOWER_SAMPLE_CORNERS)); do \
+	  corner=$${run%:*}; samples=$${run#*:}; \
+	  out=$(BUILD)/follower/$$corner/samples_$$samples; \
+	  rm -rf $$out; mkdir -p $$out; \
+	  signoff sim $(SWEEPS) follower --corner $$corner --samples $$samples $(FOLLOWER_AT) -j $(SIM_JOBS) \
+	    --out $$out > $$out.log || exit 1; \
+	  echo "== $$corner, $$samples samples"; \
+	  tclsh benches/follower_table.tcl $$out/spec/follower || exit 1; \
 	done
 
 clean:

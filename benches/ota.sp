@@ -70,7 +70,12 @@ let hi = x2 + 0.00001
 dc vinm $&lo $&hi 0.0000001
 let off = v(inm) - v(cm)
 meas dc x3 find off when v(out)=$level
-alter vinm dc = $&x3
+let lo = x3 - 0.0000002
+let hi = x3 + 0.0000002
+dc vinm $&lo $&hi 0.000000002
+let off = v(inm) - v(cm)
+meas dc x4 find off when v(out)=$level
+alter vinm dc = $&x4
 op
 let out_v = v(out)
 let level_miss_mv = 1000 * abs(out_v - $level)
@@ -79,8 +84,8 @@ print out_v level_miss_mv idd_ua
 
 * OUTPUT-STAGE SATURATION
 * Least vds - vdsat of the four output-branch devices with the output at the level.
-let pc_vds = @m.xamp.xmpc2.msky130_fd_pr__pfet_01v8[vds]
-let pc_sat = @m.xamp.xmpc2.msky130_fd_pr__pfet_01v8[vdsat]
+let pc_vds = @m.xamp.xmpc2.msky130_fd_pr__pfet_01v8_lvt[vds]
+let pc_sat = @m.xamp.xmpc2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let ps_vds = @m.xamp.xmps2.msky130_fd_pr__pfet_01v8[vds]
 let ps_sat = @m.xamp.xmps2.msky130_fd_pr__pfet_01v8[vdsat]
 let nc_vds = @m.xamp.xmnc2.msky130_fd_pr__nfet_01v8[vds]
@@ -148,8 +153,23 @@ let overlap_hi_v = vecmax(cmv * both)
 let overlap_mv = (overlap_hi_v - overlap_lo_v) * 1000
 print overlap_lo_v overlap_hi_v overlap_mv
 
+* SWITCH WINDOW
+* The n tail's margin with the input at the switch reference, and the share of the tail
+* that the p pair keeps at the trim's common mode of 0.9 V.
+setplot const
+alter vgcm dc = 0.9
+op
+let vref_v = v(xgm.vref)
+let p_share_0v9_pct = 100 * abs(@m.xgm.xmp1.msky130_fd_pr__pfet_01v8_lvt[id]) / (abs(@m.xgm.xmp1.msky130_fd_pr__pfet_01v8_lvt[id]) + @m.xgm.xmn1.msky130_fd_pr__nfet_01v8_lvt[id])
+print vref_v p_share_0v9_pct
+let switchpoint = vref_v
+alter vgcm dc = $&switchpoint
+op
+let ntail_margin_mv = 1000 * (@m.xgm.xmnt.msky130_fd_pr__nfet_01v8[vds] - @m.xgm.xmnt.msky130_fd_pr__nfet_01v8[vdsat])
+print ntail_margin_mv
+
 * GAIN AT THE ENDS OF THE INPUT RANGE
-* The same three-step offset search as at vdd/2, then the gain at 1 Hz and the
+* The same four-step offset search as at vdd/2, then the gain at 1 Hz and the
 * output-stage margin. A search that misses the level leaves a gain of 0 dB.
 setplot const
 let ends = vector(2)
@@ -177,10 +197,15 @@ while j < 2
   dc vinm $&lo $&hi 0.0000001
   let off = v(inm) - v(cm)
   meas dc y3 find off when v(out)=$level
-  alter vinm dc = $&y3
+  let lo = y3 - 0.0000002
+  let hi = y3 + 0.0000002
+  dc vinm $&lo $&hi 0.000000002
+  let off = v(inm) - v(cm)
+  meas dc y4 find off when v(out)=$level
+  alter vinm dc = $&y4
   op
-  let pc_vds = @m.xamp.xmpc2.msky130_fd_pr__pfet_01v8[vds]
-  let pc_sat = @m.xamp.xmpc2.msky130_fd_pr__pfet_01v8[vdsat]
+  let pc_vds = @m.xamp.xmpc2.msky130_fd_pr__pfet_01v8_lvt[vds]
+  let pc_sat = @m.xamp.xmpc2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
   let ps_vds = @m.xamp.xmps2.msky130_fd_pr__pfet_01v8[vds]
   let ps_sat = @m.xamp.xmps2.msky130_fd_pr__pfet_01v8[vdsat]
   let nc_vds = @m.xamp.xmnc2.msky130_fd_pr__nfet_01v8[vds]

@@ -49,32 +49,6 @@ proc run {name text} {
     return [values_of $log]
 }
 
-# The reading at 27 C and 1.8 V is the same deck for both temperatures of a sample, so the
-# run that finishes it first leaves its log beside the bench's run folders for the other.
-# The key covers the deck with the netlist's path taken out, and the netlist itself.
-proc run_shared {name text} {
-    global folder env
-    set shared [file join [file dirname $folder] shared]
-    file mkdir $shared
-    set plain [string map [list $env(SIGNOFF_NETLIST) NETLIST] $text]
-    regsub -all -line {^\*.*$} $plain {} plain
-    write_text [file join $folder $name.key] $plain
-    set sums [exec sha256sum [file join $folder $name.key] $env(SIGNOFF_NETLIST)]
-    set key [string range [lindex $sums 0] 0 15][string range [lindex $sums 2] 0 15]
-    set kept [file join $shared $key.log]
-    if {[file exists $kept]} {
-        set log [read_text $kept]
-        write_text [file join $folder $name.sp] $text
-        write_text [file join $folder $name.log] "* log of the same deck, kept as $kept\n$log"
-        return [values_of $log]
-    }
-    set values [run $name $text]
-    set partial [file join $shared $key.[pid]]
-    write_text $partial [read_text [file join $folder $name.log]]
-    file rename -force $partial $kept
-    return $values
-}
-
 proc value {values key} {
     if {![dict exists $values $key]} {
         error "trim: no $key in the simulation's output"
@@ -125,7 +99,7 @@ regsub -all -line {^\.param vdd=.*$} $header_trim ".param vdd=1.8" header_trim
 
 # CODE AT 27 C AND 1.8 V
 set default $::kakvec::trim::default_code
-set values [run_shared trim_point [deck "trim point" $header_trim "$stimulus\n[chopped_control $default 1.8]"]]
+set values [run trim_point [deck "trim point" $header_trim "$stimulus\n[chopped_control $default 1.8]"]]
 set measured [::kakvec::trim::gain $input [value $values v_plus_$default] -$input [value $values v_minus_$default]]
 set code [::kakvec::trim::pick $measured]
 puts "trim_gain = $measured"
@@ -162,6 +136,10 @@ set untrimmed [expr {$trimmed * $static_gain($default) / $static_gain($code)}]
 set target $::kakvec::trim::target
 puts [format "gain_err_pct = %.5f" [expr {($trimmed / $target - 1.0) * 100.0}]]
 puts [format "untrimmed_err_pct = %.5f" [expr {($untrimmed / $target - 1.0) * 100.0}]]
+
+# The untrimmed gain stands for the default code at the row's conditions, so against the
+# reading at the trim point it is the drift of the part from there.
+puts [format "drift_pct = %.5f" [expr {($untrimmed / $measured - 1.0) * 100.0}]]
 
 if {[info exists static_gain([expr {$code - 1}])]} {
     puts [format "step_down_pct = %.5f" [expr {($static_gain($code) / $static_gain([expr {$code - 1}]) - 1.0) * 100.0}]]

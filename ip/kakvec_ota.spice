@@ -6,24 +6,17 @@ Xmpt sp ib vdda vdda sky130_fd_pr__pfet_01v8 w=96 l=4 ad=27.84 as=27.84 pd=192.5
 Xmps1 tl ib vdda vdda sky130_fd_pr__pfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 6.25 uA keeps 2.5 uA in the cascode with the n pair on
 Xmps2 tr ib vdda vdda sky130_fd_pr__pfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
-* CASCODE BIAS
-Xmpbn vbn ib vdda vdda sky130_fd_pr__pfet_01v8 w=7 l=4 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 0.6 uA into the cascode bias
-Xmnbn vbn vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=12 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ vdsat near 0.2 V keeps the copy saturated at 1.62 V
-Xmnbp vcp vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=12 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ copies 0.6 uA into the replica
-* The replica cascode sits one IR drop below vdda, so the fold sources get
-* about 0.2 V at every corner and the rest of the headroom goes to the cascode.
-Xrcp vdda rcp vssa sky130_fd_pr__res_high_po w=0.35 l=408 $ about 0.245 V drop at 0.6 uA, fold sources 98 mV from triode at ss_cold
-Xmpbp vcp vcp rcp vdda sky130_fd_pr__pfet_01v8 w=3.5 l=1.5 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ cascode density at 0.6 uA
+* BOOSTER SINK BIAS
+Xmpbn vbn ib vdda vdda sky130_fd_pr__pfet_01v8 w=7 l=4 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 0.6 uA into the sink bias
+Xmnbn vbn vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=12 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ vdsat near 0.2 V keeps the sinks saturated at 1.62 V
 
 * SWITCH REFERENCE
-Xr1 vdda rt1 vssa sky130_fd_pr__res_high_po w=0.35 l=320 $ 2.4 MOhm divider
-Xr2 rt1 rt2 vssa sky130_fd_pr__res_high_po w=0.35 l=320
-Xr3 rt2 rt3 vssa sky130_fd_pr__res_high_po w=0.35 l=320
-Xr4 rt3 vref vssa sky130_fd_pr__res_high_po w=0.35 l=320
-Xr5 vref rb1 vssa sky130_fd_pr__res_high_po w=0.35 l=320
-Xr6 rb1 rb2 vssa sky130_fd_pr__res_high_po w=0.35 l=320
-Xr7 rb2 rb3 vssa sky130_fd_pr__res_high_po w=0.35 l=320
-Xr8 rb3 vssa vssa sky130_fd_pr__res_high_po w=0.35 l=320
+* The tail moves to the n pair below the operating band, at the n pair's floor plus a
+* margin. A diode at the pair's density on a resistor carrying a copy of the PTAT bias
+* current makes it, so the resistor drop rises with temperature as the diode falls.
+Xmpr vref ib vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.625 uA
+Xmnr vref vref rt vssa sky130_fd_pr__nfet_01v8_lvt w=9.26 l=2 ad=2.6854 as=2.6854 pd=19.1 ps=19.1 $ density of an n pair device at the full tail
+Xrr rt vssa vssa sky130_fd_pr__res_high_po w=0.35 l=190 $ about 0.13 V, leaves the n tail 60 to 70 mV over vdsat with the input at vref
 
 * INPUT PAIRS
 Xmp1 fl inp sp sp sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ weak inversion, well tied to source
@@ -34,13 +27,13 @@ Xmn2 tr inm sn vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.5
 * CURRENT SWITCH
 * Above vref the tail current moves to the n pair, so gm stays near the
 * weak-inversion value of one pair across the input range.
-Xmsw nsw vref sp sp sky130_fd_pr__pfet_01v8_lvt w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ twice a pair device for a split at vref
+Xmsw nsw vref sp sp sky130_fd_pr__pfet_01v8_lvt w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ twice a pair device, so the split is at vref
 Xmnsw nsw nsw vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ takes the switched tail current
 Xmnt sn nsw vssa vssa sky130_fd_pr__nfet_01v8 w=4.32 l=2 ad=1.2528 as=1.2528 pd=9.22 ps=9.22 $ 0.72 ratio matches n pair gm to p pair gm
 
 * FOLDED CASCODE
-Xmpc1 dl vcp tl vdda sky130_fd_pr__pfet_01v8 w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ L=1.5 keeps the fold nodes light
-Xmpc2 out vcp tr vdda sky130_fd_pr__pfet_01v8 w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+Xmpc1 dl vcp1 tl vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ lvt keeps the booster output off the floor at ss_cold, L=1.5 keeps the fold nodes light
+Xmpc2 out vcp2 tr vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 Xmnc1 dl gl fl vssa sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ L=1 keeps the fold nodes light
 Xmnc2 out gr fr vssa sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xmm1 fl dl sl vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt for lower flicker
@@ -48,7 +41,17 @@ Xmm2 fr dl sr vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 
 Xrsl sl vssa vssa sky130_fd_pr__res_high_po w=0.35 l=18 $ about 18 kOhm degeneration
 Xrsr sr vssa vssa sky130_fd_pr__res_high_po w=0.35 l=18
 
-* CASCODE BOOSTERS
+* P CASCODE BOOSTERS
+* The output sits at the M1 gate level, only about 0.5 V below vdda at ff_hot, so the p
+* cascodes are boosted too. Each booster holds its fold node one lvt vsg below vdda, which
+* moves with the M1 gate over corners and leaves both the fold source and the cascode
+* about 0.11 V or more above vdsat.
+Xmqb1 vcp1 tl vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ W/L 12 shares the headroom evenly at ff_hot
+Xmqs1 vcp1 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=12 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 0.6 uA sink
+Xmqb2 vcp2 tr vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xmqs2 vcp2 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=12 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* N CASCODE BOOSTERS
 * Each booster holds its fold node at its own vgs, which is lowest where the
 * output sits highest (ff_hot) and highest where the output sits lowest (ss_cold).
 Xmbl gl fl vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the mirror drain at its own vgs, long for 100 mV of margin at ff_hot
