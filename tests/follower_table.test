@@ -5,9 +5,23 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set script [file join $root benches follower_table.tcl]
 set cases [file join $root tests cases follower]
 
+# The cases keep each run's log as run.txt, since logs are not kept in the repository, and
+# are copied into run folders as signoff writes them.
+set runs [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] follower_runs_[pid]]
+
 proc table {folder} {
-    global script cases
-    return [exec tclsh $script [file join $cases $folder] 2>@1]
+    global script cases runs
+    file delete -force $runs
+    file mkdir $runs
+    foreach path [glob -nocomplain -directory [file join $cases $folder] */run.txt] {
+        set run [file join $runs [file tail [file dirname $path]]]
+        file mkdir $run
+        file copy $path [file join $run run.log]
+    }
+    if {![file isdirectory [file join $cases $folder]]} {
+        return [exec tclsh $script [file join $cases $folder] 2>@1]
+    }
+    return [exec tclsh $script $runs 2>@1]
 }
 
 # A row of the drift table, which follows the common-mode table
@@ -57,5 +71,6 @@ test missing-folder {no such folder} -body {
 } -returnCodes error -match glob -result {*no run folder given*}
 
 set failed $::tcltest::numTests(Failed)
+file delete -force $runs
 cleanupTests
 exit [expr {$failed > 0}]
