@@ -25,7 +25,7 @@ Every block is hand-written SPICE in `ip/`, one block a file. `kakvec_amp` wires
 
 | block | what it is |
 |---|---|
-| kakvec_ota | folded cascode, lvt pairs in weak inversion, constant gm by current switching at VDD/2, regulated n cascodes |
+| kakvec_ota | folded cascode, lvt pairs in weak inversion, tail switched to the n pair at a replica of its floor (about 0.61 V), regulated n and p cascodes |
 | kakvec_bias | weak-inversion beta multiplier (K = 8) for the OTA currents, started by a trickle from ibias, plain mirrors for the rest |
 | kakvec_cmfb | five-transistor amplifier with an lvt pair, VDD/2 from a 600 kOhm divider, output into a diode-connected nfet |
 | kakvec_core | M1 to M4 with cascodes and their bias copies, A_N and A_P boosters swapped by S3 and S4, S1 and S2, the R1 and R2 arrays with their force, sense and tap switches, the gain-select inverters, dummy units (drawn) |
@@ -33,13 +33,67 @@ Every block is hand-written SPICE in `ip/`, one block a file. `kakvec_amp` wires
 | kakvec_chop | S_IN, four lvt pass gates |
 | kakvec_clkdrv | make-before-break and break-before-make phases from two opposite RC delays sensed by lvt inverters |
 
-The core is built from small subcircuits: the resistor unit and strings of 3 to 10 units, four pass-gate sizes, a tap cell with its own select inverter, the booster swap (S3 or S4 for one booster) and the two boosters. It departs from the plan in these places:
+The core is built from small subcircuits: the resistor unit and strings of 3 to 10 units, four pass-gate sizes, a tap cell with its own select inverter, the booster swap (S3 or S4 for one booster) and the two boosters. It departs from the architecture in these places:
 - Every resistor is one unit of the kit's fixed-width res_high_po_2p85, 2.8 um long (448 Ohm), the device its layout generator draws. R1 is 6 units at gain 40 and R2 121 units a side at code 16, so R_out is about 60 kOhm and the output pole near 2.1 MHz with 1.24 pF.
-- M1 and M2 are 30/1.4 on seven units of source degeneration each. The copy pair is the mismatch whose drift with temperature limits the trimmed gain (design failures, Output pole and copy drift), and degeneration cuts it. W/L 21 keeps the M1 gate at 1.41 V at ff_hot, where the OTA output stage runs out of headroom above about 1.45 V.
+- M1 and M2 are 30/1.4 on seven units of source degeneration each. Degeneration cuts the copy pair's mismatch, which the trim removes, and its drift with temperature. W/L 21 keeps the M1 gate near 1.48 V at ff_hot, where the OTA output stage needs its p cascodes boosted (see OTA input crossover).
 - A_N regulates each M22 source at the M11 source of the side whose M2 it serves, rather than at a fixed vrefn, so M2's drain follows M1's. A_P senses through a pfet_01v8_lvt follower into an nfet_01v8_lvt pair. Every nfet body is at vssa.
 - The CMFB diode mirrors into M4b at a quarter of its size, so the CMFB steers about 0.9 uA a side.
 - The Miller network is split: 0.25 pF with 140 kOhm always in, 3.9 pF with 19 kOhm switched in at gains 1 and 12, and a common-mode-only 29 pF with 0.5 kOhm on the centre of the R1 string. Above gain 1 Cz hangs on an always-off device, so it never loads the gate node.
 - R2 has 115 units from cm to the trim section a side, which puts the typical part near code 15 (ten samples at tt need codes 12 to 23).
+
+## OTA input crossover
+
+Each OTA hands its tail from the p pair to the n pair below the operating band, so the trim's common mode (0.9 V) is served by the n pair alone at every corner. Near the handoff the OTA's offset is a blend of the two pairs' offsets, and its slope against the common mode is a gain error of the X follower that chopping cannot remove. The switch reference is an lvt diode at the n pair's density (Xmnr) on a resistor (Xrr) that carries a copy of the OTA's PTAT bias current. The resistor drop rises with temperature as the diode falls, and the ratio to the bias resistor cancels the resistor corner, so vref sits 60 to 70 mV above the n pair's floor everywhere.
+
+| corner | vref | n tail over vdsat, input at vref | p pair's share at 0.9 V | OTA gain | phase margin | gm spread |
+|---|---|---|---|---|---|---|
+| ss_cold | 0.593 V | 63 mV | 0.09 % | 102.5 dB | 68.8 deg | 8.7 % |
+| tt | 0.580 V | 69 mV | 0.17 % | 109.3 dB | 65.6 deg | 6.0 % |
+| ff_hot | 0.568 V | 71 mV | 0.35 % | 101.1 dB | 58.2 deg | 5.7 % |
+
+These are from `benches/ota.sp` with the kit's corner files (hand runs). With the switch forced low, the n tail reaches vdsat at an input of 0.56 V at ss_cold, tt, ff_hot, ss at 85 C and ff at -20 C, which is the lower edge of the window. The upper edge is set by the p pair's share at 0.9 V. With vref 35 mV higher the worst sample drifted by 0.023 % at tt (design failures, OTA input crossover).
+
+The M1 gate sits only 0.50 V below vdda at ff, 85 C. There the OTA's unboosted p cascode had 0.215 V and the OTA's gain in the circuit fell to 3,900, which the gate's nine-fold swing against Y turned into a follower error of -0.24 %. The p cascodes are now lvt devices regulated by one-transistor lvt boosters (Xmqb), whose Vsg moves with the M1 gate over the corners. The replica cascode bias is gone.
+
+### Follower sweep
+
+`make follower` runs `benches/follower.sp` (static differential gain of the sense taps against Y at 15 mV in, gain 40, code 16, clocks held, schematic) at 1.62, 1.8 and 1.98 V and at -20, 27 and 85 C, with no mismatch at every corner and over ten fixed-seed samples at tt, and prints `benches/follower_table.tcl`'s tables. Each sample's drift is taken against its own reading at 27 C and 1.8 V. The before column is the same target run on the previous OTA netlist (switch at a VDD/2 divider, replica-biased p cascodes).
+
+| tt, ten samples | before | after |
+|---|---|---|
+| follower error at 0.9 V, 27 C, 1.8 V | -0.467 to +0.654 % | -0.039 to +0.019 % |
+| largest drift at 0.9 V over the nine conditions | 0.408 % (-20 C, 1.62 V) | 0.011 % (85 C, 1.98 V) |
+| largest drift at 1.62 V, 27 C | 0.362 % | 0.004 % |
+| largest drift at 85 C, 1.98 V | 0.213 % | 0.011 % |
+| error peak over the input range, 27 C, 1.8 V | -0.467 to +0.654 % at 0.9 V | -1.192 to +0.810 % at 0.6 V |
+
+With no mismatch, the largest drift at 0.9 V over the nine conditions is 0.0017 % at tt, 0.0010 % at ss_cold and 0.0092 % at ff_hot (ff, 85 C, 1.98 V). Before the change ff read -0.107 % there.
+
+The error peak has moved below the band and grown, because the lower switch point makes the handoff sharper. It is the pairs' offset difference times the handoff's slope, and it is what the gain change across the input range sees with mismatch. The chopped cm_sweep bench over ten samples (signoff sim, reduced extraction) reads 0.29 to 1.03 % at ss_cold and 0.17 to 0.96 % at ff_hot, against 0.09 and 0.17 % with no mismatch. One sample at ss_cold is over the 1 % of the row, which is the pending row cm_sweep_mismatch.
+
+### Drift from the trim point
+
+The trim bench prints `drift_pct`, the chopped gain at the default code at the row's conditions against its reading at 27 C and 1.8 V. With no mismatch (signoff sim of the trim bench, reduced extraction):
+
+| corner | -20 C | 85 C |
+|---|---|---|
+| tt | +0.031 % | -0.027 % |
+| ss_cold | +0.029 % | -0.028 % |
+| ff_hot | +0.064 % | -0.010 % |
+
+In the CI run of the drawn core the same averages over ten samples were +0.03 and -0.02 % at tt, -0.03 and -0.07 % at ss_cold and +0.04 and -0.18 % at ff_hot. The ff_hot, 85 C end was the follower's static error, and with it gone no corner moves by more than 0.064 %. The chop-edge loss 4 f_chop (tau0 - tauz) is still in these figures, since tau0 - tauz stays near 100 ns against the 40 ns we aim at (pending row ccii_f0), but it no longer sets the row.
+
+## Targets of our own
+
+The specification binds the rows in `signoff/kakvec.limits.toml`. We hold the design to a few targets of our own as well, each because a binding row or the CI limit depends on it.
+
+| target | value | reason |
+|---|---|---|
+| output pole at gain 40 (row output_pole) | 2 MHz or more | keeps the 250 kHz magnitude within 0.5 dB and the 78.125 kHz phase within 6 degrees at every corner, and gives the 1.25 MHz stretch row a chance |
+| CCII f0 at gain 40 | 4 MHz or more, with tau0 - tauz under 40 ns | the chop-edge loss 4 f_chop (tau0 - tauz) must move by under 0.05 % over temperature inside the trimmed-gain budget |
+| OTA output at the M1 gate level | 100 mV over vdsat on every output-branch device, 80 dB of OTA gain, every corner | keeps the loop-gain share of the trimmed-gain budget at 0.02 % |
+| X follower error at 0.9 V | within 0.02 % of its 27 C, 1.8 V value over supply and temperature, every sample | the follower share of the trimmed-gain budget |
+| whole signoff run | 90 CPU-minutes, no transient over 60,000 time points | a 2-core machine must finish CI inside its 120-minute limit; the specification aims CI at 30 minutes |
 
 ## Layout
 
@@ -64,23 +118,23 @@ The layout cell's picture is `doc/kakvec_core_layout.png`, written by `make layo
 
 ## Crossings
 
-Each block's shortest bench was run once at the crossings of the specification's ranges, with the header that signoff writes and the kit's corner files (hand runs, schematic). The core's is `benches/core.sp` with the compensation leaf and both OTAs, at gain 40 and code 16, with the S1 to M22 sizes of headroom attempt 3. The OTA and core rows predate the longer OTA boosters and the larger replica resistor (OTA output margin attempts 2 and 3 in the design failures), and were not run again after them.
+Each block's shortest bench was run once at the crossings of the specification's ranges, with the kit's corner files in a header like the one signoff writes (hand runs, schematic, after the OTA change of the input crossover section). The core's is `benches/core.sp` with the compensation leaf and both OTAs, at gain 40 and code 16. Only kakvec_clkdrv takes logic levels, so only it was run with vccd apart from vdda, at tt and 27 C with typical passives.
 
-| block | figure | budget | ss 85 C 1.62 V | ff -20 C 1.98 V | ss -20 C 1.62 V, passives low | ff 85 C 1.98 V, passives high | vccd 1.62 / vdda 1.98 | vccd 1.98 / vdda 1.62 | ff 85 C 1.62 V, low | ss -20 C 1.98 V, high |
+| block | figure | budget | ss 85 C 1.62 V, passives high | ff -20 C 1.98 V, passives low | ss -20 C 1.62 V, passives low | ff 85 C 1.98 V, passives high | vccd 1.62 / vdda 1.98 | vccd 1.98 / vdda 1.62 | ff 85 C 1.62 V, low | ss -20 C 1.98 V, high |
 |---|---|---|---|---|---|---|---|---|---|---|
-| kakvec_ota | least DC gain over three input common modes | 80 dB | 88.0 | 91.3 | 87.4 | 81.4 | | | 80.7 | 93.7 |
-| kakvec_ota | gm spread over the input range | 20 % | 8.6 % | 6.4 % | 9.7 % | 6.3 % | | | 6.2 % | 6.7 % |
-| kakvec_ota | pair overlap | 100 mV | 217 | 147 | 186 | 245 | | | 248 | 147 |
+| kakvec_ota | least DC gain over three input common modes | 80 dB | 108.3 | 108.9 | 82.3 | 102.2 | | | 101.3 | 110.0 |
+| kakvec_ota | gm spread over the input range | 20 % | 8.9 % | 6.1 % | 8.7 % | 6.1 % | | | 5.5 % | 8.4 % |
+| kakvec_ota | pair overlap | 100 mV | 248 | 196 | 186 | 245 | | | 217 | 147 |
 | kakvec_bias | OTA current | | 4.77 uA | 5.58 uA | 4.95 uA | 5.16 uA | | | 6.14 uA | 4.29 uA |
 | kakvec_cmfb | transconductance at VDD/2 | | 78 uS | 98 uS | 92 uS | 81 uS | | | 79 uS | 97 uS |
-| kakvec_core | DC gain, both chop states | 40.36 at tt | 40.363 | 40.342 | 40.364 | 40.338 | | | 40.328 | 40.350 |
+| kakvec_core | DC gain, both chop states | 40.36 at tt | 40.374 | 40.348 | 40.374 | 40.354 | | | 40.371 | 40.352 |
 | kakvec_core | core supply current | | 84.0 uA | 84.3 uA | 84.1 uA | 84.5 uA | | | 84.2 uA | 84.3 uA |
 | kakvec_core | output common mode | | 0.810 V | 0.979 V | 0.811 V | 0.977 V | | | 0.803 V | 0.985 V |
 | kakvec_chop | largest Ron | 2 kOhm | 1.11 | 0.39 | 1.75 | 0.44 | | | 0.67 | 0.63 |
 | kakvec_clkdrv | S1 to S4 overlap | 2 to 5 ns | 4.36 to 4.55 | 2.41 to 2.52 | 2.88 to 3.07 | 4.04 to 4.14 | 3.11 to 3.24 | 3.40 to 3.55 | 2.78 to 2.93 | 3.73 to 3.85 |
 | kakvec_clkdrv | S_IN gap | 2 to 5 ns | 4.29 to 4.55 | 2.38 to 2.49 | 2.85 to 3.17 | 3.98 to 4.07 | 3.07 to 3.20 | 3.33 to 3.58 | 2.72 to 2.90 | 3.70 to 3.85 |
 
-The core works at every crossing, and its DC gain moves by 0.09 % across them. Its full-swing headroom at ss, 85 C, 1.62 V is the one case it misses, listed in the pending rows. Only kakvec_clkdrv takes logic levels, so only it was run with vccd apart from vdda. The last two columns were added because the first cut of the OTA read 78.3 dB at ff, 85 C, 1.62 V with 0.5 V input common mode. Its 0.6 uA cascode-bias copy was out of saturation at every 1.62 V corner. Xmnbn and Xmnbp went to 1.5/12, Xmpbn to W = 7 and the replica resistor to l = 383, which gives the 80.7 dB above at 0.3 uA less OTA current. The OTA output margin at the M1 gate level stays under 100 mV at ss, -20 C (57 to 80 mV at the fold source) and at ff, 85 C with 0.5 V input (-15 to 12 mV at the degenerated mirror), while the gain still meets 80 dB there.
+Every block works at every crossing and meets its budget. The core's DC gain moves by 0.07 % across them, and its straight and crossed gains agree within 1e-5. The least OTA gain, 82.3 dB at ss, -20 C, 1.62 V with low passives, is at 0.5 V input common mode, where the n cascode of the output branch sits 12 mV into triode. At ff, 85 C the overlap begins at the first point of the sweep (0.5 V), so the two figures there are lower bounds. The OTA's offset search needs a fourth, 2 nV step at these gains: with three steps it missed the output level by 1.6 mV at ff, -20 C, 1.98 V and printed 0 dB. The full-swing headroom of the core at ss, 85 C, 1.62 V is the one case it misses, listed in the pending rows.
 
 ## Logic in the benches
 

@@ -32,6 +32,24 @@ Each entry is a failure met while designing, with its cause and its fix. The ent
 - **OTA output margin, attempt 3 (kept): more replica drop.** The replica resistor went from l = 383 to 408, for about 15 mV more drop under the fold sources. The least margin is now 98.5 mV at ss_cold (fold source), 100.9 mV at ff_hot (p cascode) and 118.6 mV at tt, with 91.7, 79.05 and 91.0 dB of OTA gain. The p side of the fold shares about 240 mV at ff_hot between its source and its cascode, so the replica only moves margin from one corner to the other. The CCII margins stay at 60.2 degrees or more, the CMFB at 63.8 and the boosters at 62.4 at ff_hot, and the noise at ss_cold reads 67.6 nV/rtHz.
 - **CMFB loop phase margin 22 degrees** at tt (crossover 5.8 MHz, just above the boosters' unity-gain frequency). The CMFB diode mirrors into M4b at a quarter (W = 0.5 against 2), so the CMFB steers about 0.9 uA a side and M4a carries the rest. The margin is now 60 degrees at tt.
 
+## OTA input crossover
+
+The figures here are from `benches/follower.sp` (static differential gain of the sense taps against Y at 15 mV in, clocks held, schematic) and `benches/ota.sp`, both run with `signoff sim` or with the kit's corner files.
+
+- **Trimmed gain missed on the drawn core (-0.452 % at ss_cold and -20 C, 4 of 60).** The OTA switched its tail from the p pair to the n pair at vref, a VDD/2 divider, so the handoff sat at the trim's common mode of 0.9 V and moved 90 mV with each supply end. The blend of the two pairs' offsets then acts as a gain error of the X follower (at tt and 1.8 V, -0.47 to +0.65 % at 0.9 V over ten samples, make follower before the change). The run that isolated it held the netlist and moved only the common mode: the same samples drift by under 0.1 % from 1.8 V to 1.62 V at 0.6 V or 1.15 V.
+- **Attempt 1 (kept): switch reference on a replica of the n pair's floor.** vref is an lvt diode at the n pair's density on a resistor that carries a copy of the PTAT bias current, so the resistor drop rises with temperature as the diode falls. It reads 0.619 V at ss_cold, 0.612 V at tt and 0.608 V at ff_hot (ota.sp). With the input at vref the n tail has 85 to 104 mV over vdsat, and at 0.9 V the p pair keeps 0.2 to 0.8 % of the tail. With the switch forced low, the n tail reaches vdsat at an input of 0.56 V at all five corners tried, which is the floor that vref must stay above. At tt over ten samples the follower error at 0.9 V fell to -0.041 to -0.007 % (signoff sim of the follower deck), but every sample moved by about -0.03 % from 27 C to 85 C, and ff, 85 C still read -0.24 % with no mismatch.
+- **The static term at ff, 85 C (finding H4).** The follower error is the M1 gate swing over the OTA gain, and the gate moves about 9 times the Y signal. At ff, 85 C the OTA's gain in the circuit (gate swing over OTA input error) fell from 21,000 at 27 C to 3,900 with the n pair on, because the M1 gate sits only 0.50 V below vdda there and left the p cascode 0.215 V of Vds against 0.115 V of vdsat. The run that isolated it changed only the p cascode's drive (attempt 4), which took the 85 C gain to 59,000 at the same gate level.
+- **Attempt 2 (rejected): longer devices.** With the OTA gain read at ff, 85 C, the p cascodes at 48/3 gained 2.8 dB, the n pair at 80/4 2.6 dB, and the fold sources at 160/8 lost 0.4 dB (signoff sim of the follower deck at three common modes). None comes near the 13 dB needed.
+- **Attempt 3 (rejected): p cascode boosters at 20/0.5.** A one-transistor lvt pfet booster holds each fold node one Vsg below vdda. At 20/0.5 that Vsg was 0.104 V at ff_hot and put the fold source in triode (vdsat 0.122 V), so the gain at 85 C did not move.
+- **Attempt 4 (kept): boosters at 12/1 with lvt cascodes.** The booster Vsg follows the M1 gate over corners, since both are lvt pfets, and leaves the fold source 0.124 V and the cascode 0.11 V over vdsat at the worst corner (ff, 85 C), with the booster sinks 91 mV over vdsat at ss_cold (operating points at seven corners). The cascodes are lvt so that the booster output stays above its sink at ss_cold. The replica cascode bias went. The OTA gain at ff, 85 C is 59,000 to 63,000 in the circuit, and the follower error there is -0.016 % against -0.007 % at 27 C. OTA alone (ota.sp): 101 to 109 dB, phase margin 58 to 69 degrees, gm spread 5.5 to 8.9 %.
+- **Follower drift at 0.9 V over ten samples, attempt 4.** At tt the worst sample moved by 0.023 % from 27 C, 1.8 V to 85 C, 1.98 V, over the 0.02 % line, because the p pair still kept 0.4 to 0.8 % of the tail at 0.9 V and its share grows with temperature (make follower, stopped after the tt samples).
+- **Attempt 5 (kept): switch point 30 to 40 mV lower.** The replica resistor went from l = 230 to 190. vref reads 0.593 V at ss_cold, 0.580 V at tt and 0.568 V at ff_hot, the n tail keeps 63 to 71 mV over vdsat with the input at vref, and the p pair keeps 0.09 to 0.35 % of the tail at 0.9 V (ota.sp). The worst drift at tt fell to 0.011 % (signoff sim of the follower deck, ten samples, 27 C and 85 C at 1.8 V and 1.98 V).
+- **Gain change across the input range with mismatch (open).** The handoff still leaves a follower error peak near 0.6 V of -1.26 to +0.85 % over ten samples at tt (make follower), against about 0.7 % expected, because the lower switch point makes the handoff sharper in weak inversion. With attempt 4, the chopped cm_sweep bench over ten samples read 0.31 to 1.23 % at ss_cold (one sample over the 1 % row) and 0.17 to 0.76 % at ff_hot. Its nominal figure is the locked row, and that holds (0.10 % at ss_cold). Three attempts, each a run of cm_sweep over the same ten seeds at ss_cold:
+  - Pairs at four times the area (p 160/4, n 80/4): 0.28 to 0.95 %, but the CCII phase margin fell to 31.8 degrees at ss_cold and 35.3 at ff_hot (ccii_loop), because the pair drains load the fold nodes. Rejected.
+  - n tail at twice and four times the width, for a lower floor: 0.31 to 1.21 % and 0.32 to 1.19 %. No change, so the tail's saturation is not what sets it. Rejected.
+  - The lower switch point of attempt 5: 0.29 to 1.03 %, the same sample still just over the row, and 0.17 to 0.96 % at ff_hot. Kept for the follower drift.
+  The peak is the pairs' offset difference times the handoff's slope, and the slope that keeps the 0.9 V tail small is the one that raises the peak. A degenerated switch with a lower centre is the next thing to try.
+
 ## Core
 
 - **No model bin.** pfet_01v8_lvt needs L of 0.35 um or more.
@@ -42,7 +60,7 @@ Each entry is a failure met while designing, with its cause and its fix. The ent
 - **Booster phase margin 28 degrees (A_N) and 13 degrees (A_P)** with unity gain near 55 MHz. 0.4 pF MIM capacitors at the booster outputs bring the unity gain near 8 MHz.
 - **CCII common-mode loop unstable** with Cc = 1.8 pF. Cc = 6.3 pF and Rc = 19 kOhm.
 - **DC convergence failed** with the Cz plate floating, and a standard pfet keeper leaked into Rz at ff_hot (0.5 % of gain). A weak lvt keeper to gl holds the plate.
-- **CCII bandwidth far below plan.** f0 at gain 40 is 0.20 to 0.33 MHz against 4 MHz, because of the gate area chosen for a 0.4 % copy sigma (about 6 pF on gl and gr), Cc and the 64 uS OTA gm. In chopper mode this costs 3.6 to 6.3 % of gain at the chop edges, more than the trim range, and it gives -15 degrees of phase error at 78.125 kHz. M1 and M2 went to a quarter of the gate area at the same W/L (34/4.9), and the Miller network was split: 0.5 pF with 140 kOhm always in, 3.9 pF with 19 kOhm switched in at gains 1 and 12, and a 29 pF, 0.5 kOhm common-mode network on the centre of the R1 string. The chopped-gain loss at tt fell to 1.06 % and the lock-in phase error at 78.125 kHz to -3.8 degrees (hand runs at tt).
+- **CCII bandwidth far below our target.** f0 at gain 40 is 0.20 to 0.33 MHz against 4 MHz, because of the gate area chosen for a 0.4 % copy sigma (about 6 pF on gl and gr), Cc and the 64 uS OTA gm. In chopper mode this costs 3.6 to 6.3 % of gain at the chop edges, more than the trim range, and it gives -15 degrees of phase error at 78.125 kHz. M1 and M2 went to a quarter of the gate area at the same W/L (34/4.9), and the Miller network was split: 0.5 pF with 140 kOhm always in, 3.9 pF with 19 kOhm switched in at gains 1 and 12, and a 29 pF, 0.5 kOhm common-mode network on the centre of the R1 string. The chopped-gain loss at tt fell to 1.06 % and the lock-in phase error at 78.125 kHz to -3.8 degrees (hand runs at tt).
 - **Cc from the gate to the R1 centre only** made gain 1 unstable (-15 degrees differential, -49 common mode), because at gain 1 the differential loop needs Miller pole splitting. A direct Miller capacitor is switched in at gains 1 and 12.
 - **A larger Rc on one shared Miller capacitor** made gain 1 unstable at ss_cold and ff_hot (-28 and -4 degrees), because the gate node turns resistive. The gain-1 capacitor has its own 19 kOhm Rc.
 - **Gain 12 common mode at ss_cold** had 40.4 degrees without the switched capacitor, which is now in at gain 12 as well.
@@ -61,10 +79,10 @@ The figures in this section are from hand runs of an AC deck of the whole macro 
 - **Headroom at full swing on the second cut (open).** Operating points of the whole macro at +-20 mV in (+-0.8 V out), both chop states and both ends of the input common mode: M1 and M2 keep 4 to 15 mV of Vds - Vdsat at every corner, and M22 on the high Z side is 10 mV into triode at ss_cold and 187 mV at ss, 85 C, 1.62 V. The M11 source moves about 40 mV with the input common mode through M11's output conductance, and S1 and Mdp drop 38 mV each. The gain at full swing moves by under 0.13 % against +-1 mV. In hand runs, S1 and Mdp at 12/0.35, M22 at 120/0.5, M11 at 240/1 (Mcr 40/1) and Mtop at 2/1.4 give M1, M2 and M22 22 mV or more everywhere but ss, 85 C, 1.62 V, where Z reaches 1.23 V and M22 stays 83 mV short. Not applied yet: the loop margins must be run on it first.
 - **Headroom, attempt 2 (rejected): the hand-run sizes applied.** S1 and Mdp at 12/0.35, M22 at 120/0.5, M11 at 240/1 with Mcr at 40/1 and Mtop at 2/1.4 kept every CCII, CMFB and booster margin (ccii_loop 60 to 101 degrees, booster_loop 77.5 and 66.7, cmfb_loop 61.6, tt), and the DC gain in both chop states (40.35), but top_250k read -18.3 dB and 2.4 degrees of phase at tt (signoff sim). The margins and the DC point do not show it, so the loss is in the chopped transient. We did not trace it further.
 - **Headroom, attempt 3 (kept): S1, Mdp and M22 alone.** With M11, Mcr and Mtop as before, S1 and Mdp at 12/0.35 and M22 at 120/0.5 give -0.102 dB in top_250k at tt, as before the change (signoff sim). This takes two thirds of the S1 and Mdp drop off the M1 and M2 drains. Operating points of benches/core.sp at +-20 mV in (+-0.81 V out), both chop states, input common mode at vdd/2 only, give M1 and M2 31 mV or more of Vds - Vdsat at every corner (31 at ss_cold, 35 at ss, 85 C, 1.62 V), M22 42 mV at ss_cold but 55 mV into triode at ss, 85 C, 1.62 V, and M44 82 mV there (hand runs with the kit's transistor corners and typical passives). The ends of the input common-mode range were not run.
-- **Which mismatch drives the trimmed gain (finding 18).** On the first core a 1 mV step on one M2 moved the gain by -0.265 % at 27 C and 0.035 % less at 85 C, an A_N offset by -0.02 %, and M3, M4, M22, A_P, the M11 bias and the OTA offset by under 0.001 % each. The static gain with no mismatch moved only +0.02 % from 27 C, 1.8 V to 85 C, 1.62 V, so the -0.16 % of the nominal part is dynamic (chop-edge loss). Forty fixed seeds gave a pair sigma of 1.05 mV for 48/3.5, 2.2 mV for 30/1 and 2.97 mV for 21/1, and 1.4 % for a pair of resistor units. The copy pair is therefore the mismatch that drifts. Degeneration cuts its sensitivity (-0.103 %/mV at 21/1 on seven units), but the smaller gate that the bandwidth needs gives most of it back.
+- **Which mismatch drives the trimmed gain (finding 18).** On the first core a 1 mV step on one M2 moved the gain by -0.265 % at 27 C and 0.035 % less at 85 C, an A_N offset by -0.02 %, and M3, M4, M22, A_P, the M11 bias and the OTA offset by under 0.001 % each. The static gain with no mismatch moved only +0.02 % from 27 C, 1.8 V to 85 C, 1.62 V, so the -0.16 % of the nominal part is dynamic (chop-edge loss). Forty fixed seeds gave a pair sigma of 1.05 mV for 48/3.5, 2.2 mV for 30/1 and 2.97 mV for 21/1, and 1.4 % for a pair of resistor units. The copy pair is therefore the mismatch that drifts. Degeneration cuts its sensitivity (-0.103 %/mV at 21/1 on seven units), but the smaller gate that the bandwidth needs gives most of it back. Later measurement (finding 22 of the design review) showed that the copy is not what drifts: at ss, 27 C the static gain moved -0.31 to +0.16 % from 1.8 V to 1.62 V over ten samples, the X follower moved with it within 0.04 % on every sample, the Z to X copy ratio moved under 0.04 %, and a netlist with M1 and M2 exchanged drifted the same within 0.06 %. The drift was the OTA handing its tail between its pairs at VDD/2 (see OTA input crossover below).
 - **Trimmed gain on the second cut, attempt 4 of that row (M1 and M2 42/1, kept only until attempt 5).** Ten samples a corner (signoff sim): met at tt (-0.26 to +0.18 %), -0.42 % at ss_cold and -20 C (3 of 20 outside), and -0.16 to -0.63 % at ff_hot and 85 C (7 of 20), where the static gain fell 0.38 % with no mismatch.
-- **Copy mismatch measured.** The copy sigma was an estimate of 0.24 % (0.110 %/mV on a 2.2 mV pair). `make copy-sigma` runs benches/copy.sp on the schematic core with 30 fixed seeds a corner and reads the M2 to M1 drain current ratio of each side at gain 40 and code 16, clocks held. The sigma is 1.22 and 1.24 % at tt, 1.32 and 1.33 % at ss_cold, and 1.14 and 1.17 % at ff_hot (left and right). That is three times the plan's 0.4 %. We have not split it between the devices and the degeneration units. The trim takes the copy error out at 27 C. What it leaves is the drift that gain_trimmed measures.
-- **Trimmed gain, attempt 5 (kept): 30/1.4 on seven units.** tt -0.12 to +0.16 %, ss_cold -0.456 % at -20 C (3 of 20 outside), ff_hot +0.350 % at -20 C (2 of 20), untrimmed -1.78 to +1.06 % (the CI run). The ff_hot drift is gone. What remains is the copy pair's drift at -20 C on a few samples (the 21/1 to 30/1.4 pair sigma is about twice that of 48/3.5) and the chop-edge loss, since tau0 - tauz is still 76 ns at tt against the plan's 40 ns. The next step is a larger copy area at the same W/L with the gate capacitance paid back by the OTA, or more degeneration once the M1 stack has the headroom.
+- **Copy mismatch measured.** The copy sigma was an estimate of 0.24 % (0.110 %/mV on a 2.2 mV pair). `make copy-sigma` runs benches/copy.sp on the schematic core with 30 fixed seeds a corner and reads the M2 to M1 drain current ratio of each side at gain 40 and code 16, clocks held. The sigma is 1.22 and 1.24 % at tt, 1.32 and 1.33 % at ss_cold, and 1.14 and 1.17 % at ff_hot (left and right). That is three times the 0.4 % we first aimed at. We have not split it between the devices and the degeneration units. The trim takes the copy error out at 27 C. What it leaves is the drift that gain_trimmed measures. Later measurement (finding 22 of the design review) showed that the copy is not what drifts: at ss, 27 C the static gain moved -0.31 to +0.16 % from 1.8 V to 1.62 V over ten samples, the X follower moved with it within 0.04 % on every sample, the Z to X copy ratio moved under 0.04 %, and a netlist with M1 and M2 exchanged drifted the same within 0.06 %. The drift was the OTA handing its tail between its pairs at VDD/2 (see OTA input crossover below).
+- **Trimmed gain, attempt 5 (kept): 30/1.4 on seven units.** tt -0.12 to +0.16 %, ss_cold -0.456 % at -20 C (3 of 20 outside), ff_hot +0.350 % at -20 C (2 of 20), untrimmed -1.78 to +1.06 % (the CI run). The ff_hot drift is gone. What remains is the copy pair's drift at -20 C on a few samples (the 21/1 to 30/1.4 pair sigma is about twice that of 48/3.5) and the chop-edge loss, since tau0 - tauz is still 76 ns at tt against the 40 ns we aim at. The next step is a larger copy area at the same W/L with the gate capacitance paid back by the OTA, or more degeneration once the M1 stack has the headroom. Later measurement (finding 22 of the design review) showed that the copy is not what drifts: at ss, 27 C the static gain moved -0.31 to +0.16 % from 1.8 V to 1.62 V over ten samples, the X follower moved with it within 0.04 % on every sample, the Z to X copy ratio moved under 0.04 %, and a netlist with M1 and M2 exchanged drifted the same within 0.06 %. The drift was the OTA handing its tail between its pairs at VDD/2 (see OTA input crossover below).
 
 ## Rows still open
 
@@ -72,7 +90,7 @@ The figures in this section are from hand runs of an AC deck of the whole macro 
 - **Noise, attempt 2 (reverted).** The OTA mirror degeneration doubled to 36 kOhm gave 65.3 nV/rtHz at tt, but at ff_hot the mirror left saturation, the OTA gain fell to 75 dB and the closed-loop gain to 69.9. The booster holds the mirror drains only 26 mV above saturation at ff_hot, so any larger degeneration needs more headroom there first.
 - **Trimmed gain, attempt 1 (kept).** -2.86 % at ss_cold, 85 C, sample 2. The unchopped offset of that sample (about -150 mV at the output in each chop state) added to the 0.6 V reading took one Z node to 1.20 V, while the M22 sources sat at the M11 source level of 1.145 V, because M1 needed 0.44 V of Vds at 85 C. M22 went into triode and the A_N output hit its floor. The trim procedure itself added under 0.01 % (measured steps 0.247 to 0.254 %). M1 and M2 went to twice the W/L at the same gate area (48/3.5), which lifts the M22 sources by 0.11 V. The point reads -0.47 % (hand runs of the trim decks on two samples), f0 at gain 40 rises to 3.1 MHz, and the CCII margins stay at 59.5 degrees or more.
 - **Trimmed gain, attempt 2 (rejected).** The same W/L at twice the gate area, to halve the mismatch part of the drift, gave -0.51 %: the larger gate capacitance raised the chop-edge loss.
-- **Trimmed gain, attempt 3 (rejected).** Rc halved on top of attempt 1 gave -0.47 %, unchanged, so Rc does not set the edge loss. What remains is mostly the drift of the chop-edge loss from 27 C to 85 C (-0.19 % against a plan share of 0.05 %), because f0 at gain 40 is below the plan's 4 MHz and M1's bias does not track temperature.
+- **Trimmed gain, attempt 3 (rejected).** Rc halved on top of attempt 1 gave -0.47 %, unchanged, so Rc does not set the edge loss. What remains is mostly the drift of the chop-edge loss from 27 C to 85 C (-0.19 % against a budget share of 0.05 %), because f0 at gain 40 is below the 4 MHz we aim at and M1's bias does not track temperature.
 
 ## Layout
 
@@ -84,7 +102,7 @@ The figures in this section are from hand runs of an AC deck of the whole macro 
 
 ## CI time
 
-The issue aims CI at 30 minutes on 8 cores and the whole signoff run at 90 CPU-minutes. The CPU-minutes are the user and system time of `.ci/run` on a clean clone, build included.
+The specification aims CI at 30 minutes. We aim the whole signoff run at 90 CPU-minutes on 8 cores (Targets of our own in the design notes). The CPU-minutes are the user and system time of `.ci/run` on a clean clone, build included.
 
 - **Drawn core, first CI runs.** 46.6 and 60.3 minutes, 316 and 399 CPU-minutes. Every whole-macro transient ran about 2.5 times slower on Magic's netlist, and the trim bench's 60 runs took 28 minutes of wall time.
 - **Attempt 1: the reduced extraction.** With `make pex` (see Layout) the kakvec configuration alone took 19.2 minutes (signoff run by hand, CPU time not taken), and its trim runs added up to about 68 minutes. With the first trim changes of attempt 2 it took 16.6 minutes and 113 CPU-minutes.
