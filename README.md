@@ -1,6 +1,6 @@
 # Kakvec
 
-Kakvec is a chopped, current-mode instrumentation amplifier hard macro on SKY130 (sky130A, 1.8 V devices). It is the lock-in front end of a gas and impedance readout chip. Two second-generation current conveyors (CCIIs) copy the input difference across R1 and mirror that current into R2, so the differential gain is R2/R1 (1, 12, 20 or 40). The cascodes of the output mirrors are gain-boosted by simple differential pairs whose offset is chopped away by S3 and S4. Switch matrices around the mirrors chop the signal at 20 kHz, so a sine passes through at its own frequency to a digital lock-in on the output. The same matrices can also demodulate in the amplifier (vector mode). A small logic block divides the 10 MHz bench clock into the switching clock and decodes the static gain and trim pins. A 5-bit trim of R2 in 0.25 % steps is set in production by the procedure in `trim/trim.tcl`.
+Kakvec is a chopped, current-mode instrumentation amplifier hard macro on SKY130 (sky130A, 1.8 V devices). It is the lock-in front end of a gas and impedance readout chip. Two second-generation current conveyors (CCIIs) copy the input difference across R1 and mirror that current into R2, so the differential gain is R2/R1 (1, 12, 20 or 40). The cascodes of the output mirrors are gain-boosted by simple differential pairs whose offset is chopped away by S3 and S4. Each CCII's OTA hands its tail from its p pair to its n pair below the operating band, at a replica of the n pair's floor, so the trim's common mode is served by one pair at every corner. Switch matrices around the mirrors chop the signal at 20 kHz, so a sine passes through at its own frequency to a digital lock-in on the output. The same matrices can also demodulate in the amplifier (vector mode). A small logic block divides the 10 MHz bench clock into the switching clock and decodes the static gain and trim pins. A 5-bit trim of R2 in 0.25 % steps is set in production by the procedure in `trim/trim.tcl`.
 
 ```
  inp --[S_IN]-- yl -->(-)OTA_L--gl--+                      +--< R2 taps --> outp (1 pF)
@@ -35,35 +35,35 @@ div, quad and chop are taken at the counter's wrap. After reset the first clk ed
 
 ## Results
 
-Every figure below is from one whole `signoff run` of each configuration in a clean clone (the CI run of commit a747c3a), at tt, ss_cold (ss, 1.62 V, -20 C) and ff_hot (ff, 1.98 V, 85 C). The whole-macro configuration simulates the core from a reduced form of its Magic extraction (`make pex`: parallel fingers merged, couplings under 1 fF grounded except those to the chopper clocks), and the other blocks from their schematics. signoff's table calls this "on the schematic" because the other blocks are schematics. kakvec_core.toml judges Magic's own netlist. The worst corner is given. Rows that name a frequency run in lock-in mode (chop = 1, 20 kHz, digital correlation of the output over whole chop periods) unless the row says vector mode.
+Every figure below is from one whole `signoff run` of each configuration in a clean clone (the CI run of commit d7413bb), at tt, ss_cold (ss, 1.62 V, -20 C) and ff_hot (ff, 1.98 V, 85 C). The whole-macro configuration simulates the core from a reduced form of its Magic extraction (`make pex`: parallel fingers merged, couplings under 1 fF grounded except those to the chopper clocks), and the other blocks from their schematics. signoff's table calls this "on the schematic" because the other blocks are schematics. kakvec_core.toml judges Magic's own netlist. The worst corner is given. Rows that name a frequency run in lock-in mode (chop = 1, 20 kHz, digital correlation of the output over whole chop periods) unless the row says vector mode.
 
 | row | limit | figure | bench | worst at | status |
 |---|---|---|---|---|---|
-| demodulated magnitude error, 250 kHz | within 1 dB | -0.261 dB | top_250k | ss_cold | met |
-| demodulated phase error, 78.125 kHz | within 10 deg | -6.52 deg | top_78k | ss_cold | met |
-| trimmed gain error, 10 samples, -20 C and 85 C | within 0.3 % | -0.452 % | trim | ss_cold, -20 C, sample 7 | missed (4 of 60) |
-| untrimmed gain error (printed, the trimmed reading scaled by the static gain ratio of the two codes) | none | -0.91 to +1.57 % | trim | | |
-| chopped offset, mean + 3 sigma, 30 samples | 100 uV | 22.0 uV | offset | tt | met |
-| output change over input common mode | 1 % | 0.109 % | cm_sweep | ss_cold | met |
-| input-referred noise at 10 kHz (estimate) | 80 nV/rtHz | 67.6 nV/rtHz | noise | ss_cold | met |
-| analog supply current | 180 uA | 167.7 uA | supply | tt | met |
-| magnitude error, 1.25 MHz (stretch) | within 3 dB | -4.97 dB | top_1m25 | ss_cold | missed |
-| offset drift, 10 samples (stretch) | 1 uV/C | 0.037 uV/C | drift | tt | met |
-| whole circuit at 78.125 kHz, tt | within 1 dB | -0.023 dB | top_78k | tt | met |
-| whole circuit at 78.125 kHz, every corner | within 1 dB | -0.032 dB | top_78k | ss_cold | met |
-| start-up after a 10 us ramp | 100 us | 3.5 us | startup | ss_cold | met |
-| CCII loop phase margin, gains 1 to 40 | 45 deg | 60.2 deg | ccii_loop | ss_cold, gain 20 | met |
+| demodulated magnitude error, 250 kHz | within 1 dB | -0.274 dB | top_250k | ss_cold | met |
+| demodulated phase error, 78.125 kHz | within 10 deg | -6.61 deg | top_78k | ss_cold | met |
+| trimmed gain error, 10 samples, -20 C and 85 C | within 0.3 % | +0.210 % (60 values from -0.163 to +0.210 %) | trim | ff_hot, -20 C, sample 6 | met |
+| untrimmed gain error (printed, the trimmed reading scaled by the static gain ratio of the two codes) | none | -1.97 to +1.06 % | trim | | |
+| chopped offset, mean + 3 sigma, 30 samples | 100 uV | 22.8 uV | offset | tt | met |
+| output change over input common mode | 1 % | 0.173 % | cm_sweep | ff_hot | met |
+| input-referred noise at 10 kHz (estimate) | 80 nV/rtHz | 70.9 nV/rtHz | noise | ss_cold | met |
+| analog supply current | 180 uA | 169.2 uA | supply | tt | met |
+| magnitude error, 1.25 MHz (stretch) | within 3 dB | -5.16 dB | top_1m25 | ss_cold | missed |
+| offset drift, 10 samples (stretch) | 1 uV/C | -0.039 uV/C | drift | tt | met |
+| whole circuit at 78.125 kHz, tt | within 1 dB | -0.029 dB | top_78k | tt | met |
+| whole circuit at 78.125 kHz, every corner | within 1 dB | -0.035 dB | top_78k | ss_cold | met |
+| start-up after a 10 us ramp | 100 us | 3.3 us | startup | ss_cold | met |
+| CCII loop phase margin, gains 1 to 40 | 45 deg | 57.9 deg | ccii_loop | ff_hot, gain 40 | met |
 | CMFB loop phase margin | 45 deg | 63.8 deg | cmfb_loop | ff_hot | met |
 | A_N booster phase margin | 45 deg | 73.0 deg | booster_loop | tt | met |
 | A_P booster phase margin | 45 deg | 62.4 deg | booster_loop | ff_hot | met |
 | output pole at gain 40 (own row) | 2 MHz | 1.28 MHz | output_pole | ss_cold | missed |
-| vector mode, magnitude error at 78.125 kHz (own row) | within 1 dB | 0.205 dB | vector_78k | ss_cold | met |
-| vector mode, phase error at 78.125 kHz (own row) | within 10 deg | -2.59 deg | vector_78k | ss_cold | met |
-| vector mode, magnitude error at 1.25 MHz (own row, stretch) | within 3 dB | -0.27 dB | vector_1m25 | ss_cold | met |
-| core alone, smaller booster margin (`signoff/kakvec_core.toml`, Magic's extraction) | 45 deg | 62.1 deg | core_booster | ff_hot | met |
+| vector mode, magnitude error at 78.125 kHz (own row) | within 1 dB | 0.207 dB | vector_78k | ss_cold | met |
+| vector mode, phase error at 78.125 kHz (own row) | within 10 deg | -2.68 deg | vector_78k | ss_cold | met |
+| vector mode, magnitude error at 1.25 MHz (own row, stretch) | within 3 dB | -0.40 dB | vector_1m25 | ss_cold | met |
+| core alone, smaller booster margin (`signoff/kakvec_core.toml`, Magic's extraction) | 45 deg | 62.2 deg | core_booster | ff_hot | met |
 | core alone, DRC (KLayout and Magic) and LVS | zero errors, match | zero errors, match | drc, lvs | | met, SIGNOFF PASS |
 
-The noise figure is an estimate from `.noise` of the circuit with its switches held, because ngspice has no periodic noise analysis and its devices are silent in a transient. Every whole-macro figure counts only because its bench counted the clk cycles of every ck period in its windows and found no rejected-step message in its log. Two planted faults are caught: a CMFB pair with its inputs swapped (the CMFB loop bench at tt prints -180 degrees) and a channel track pitch equal to the track width in the layout script (LVS). That CI run took 16.1 minutes of wall time and 96.3 CPU-minutes on 8 cores, against the 30 minutes and 90 CPU-minutes aimed at (pending row `ci_time`). The M1 to M2 copy mismatch is measured outside CI by `make copy-sigma` (1.14 to 1.33 % a side, pending row `copy_sigma`). The real-number model, the logic's bench, reset test and flow, the trim procedure's tests and the datasheet are not built yet. They stand in `signoff/pending` with every unmet row.
+The noise figure is an estimate from `.noise` of the circuit with its switches held, because ngspice has no periodic noise analysis and its devices are silent in a transient. Every whole-macro figure counts only because its bench counted the clk cycles of every ck period in its windows and found no rejected-step message in its log. Two planted faults are caught: a CMFB pair with its inputs swapped (the CMFB loop bench at tt prints -180 degrees) and a channel track pitch equal to the track width in the layout script (LVS). That CI run took 15.2 minutes of wall time and 93.6 CPU-minutes on 8 cores, against the specification's 30 minutes and our own 90 CPU-minutes (pending row `ci_time`). The M1 to M2 copy mismatch, which the trim removes, is measured outside CI by `make copy-sigma` (1.14 to 1.33 % a side, run before the OTA change). The X follower error against input common mode, supply and temperature is printed by `make follower`, outside CI, and its tables are in the design notes. Over ten samples the gain change across the input range reaches 1.03 % at ss_cold on one sample, which stands in the pending list as `cm_sweep_mismatch`. The locked cm_sweep row, with no mismatch, is met. The real-number model, the logic's bench, reset test and flow, the trim procedure's tests and the datasheet are not built yet. They stand in `signoff/pending` with every unmet row.
 
 ## Running it
 
@@ -75,8 +75,9 @@ The project needs ngspice 45 with its XSPICE code models and `ivlng.vpi` (d_cosi
 | `make layout` | draws the core in Magic from `layout/kakvec_core.tcl` and writes its cells and GDS under `build/layout` |
 | `make pex` | extracts the core with `signoff extract` and writes the reduced netlist that the whole-macro benches simulate, `build/pex/kakvec_core.spice` |
 | `make copy-sigma` | runs the M1 to M2 copy at 30 fixed seeds a corner on the schematic core and prints the sigma of each side |
+| `make follower` | runs the X follower error against input common mode at three supplies and temperatures, with no mismatch at every corner and over ten samples at tt, and prints its tables (`FOLLOWER_SAMPLE_CORNERS` adds corners) |
 | `make layout-png` | redraws `doc/kakvec_core_layout.png` from that GDS with KLayout (needs `PYTHON_EXE`) |
-| `make test` | builds the logic, the layout and the reduced extraction and runs `signoff run` on each configuration in `signoff/` (the CI test command) |
+| `make test` | builds the logic, the layout and the reduced extraction, runs the follower table's tcltest cases and then `signoff run` on each configuration in `signoff/` (the CI test command) |
 | `make thresholds` | the one-device threshold table of the design notes |
 
 `.ci/run` installs the Debian packages it uses and runs `make test`. `make demo` prints `i_mv`, `q_mv`, `mag_mv` and `phase_deg` for a 10 mV, 30 degree input (ideal magnitude 400 mV), with the errors against them.

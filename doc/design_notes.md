@@ -118,13 +118,13 @@ The layout cell's picture is `doc/kakvec_core_layout.png`, written by `make layo
 
 ## Crossings
 
-Each block's shortest bench was run once at the crossings of the specification's ranges, with the kit's corner files in a header like the one signoff writes (hand runs, schematic, after the OTA change of the input crossover section). The core's is `benches/core.sp` with the compensation leaf and both OTAs, at gain 40 and code 16. Only kakvec_clkdrv takes logic levels, so only it was run with vccd apart from vdda, at tt and 27 C with typical passives.
+Each block's shortest bench was run once at the crossings of the specification's ranges, with the kit's corner files in a header like the one signoff writes (hand runs, schematic, with the OTA as the input crossover section describes it). The other blocks' benches hold no OTA. The core's is `benches/core.sp` with the compensation leaf and both OTAs, at gain 40 and code 16. Only kakvec_clkdrv takes logic levels, so only it was run with vccd apart from vdda, at tt and 27 C with typical passives.
 
 | block | figure | budget | ss 85 C 1.62 V, passives high | ff -20 C 1.98 V, passives low | ss -20 C 1.62 V, passives low | ff 85 C 1.98 V, passives high | vccd 1.62 / vdda 1.98 | vccd 1.98 / vdda 1.62 | ff 85 C 1.62 V, low | ss -20 C 1.98 V, high |
 |---|---|---|---|---|---|---|---|---|---|---|
-| kakvec_ota | least DC gain over three input common modes | 80 dB | 108.3 | 108.9 | 82.3 | 102.2 | | | 101.3 | 110.0 |
-| kakvec_ota | gm spread over the input range | 20 % | 8.9 % | 6.1 % | 8.7 % | 6.1 % | | | 5.5 % | 8.4 % |
-| kakvec_ota | pair overlap | 100 mV | 248 | 196 | 186 | 245 | | | 217 | 147 |
+| kakvec_ota | least DC gain over three input common modes | 80 dB | 108.3 | 108.9 | 82.7 | 102.2 | | | 101.3 | 110.0 |
+| kakvec_ota | gm spread over the input range | 20 % | 9.1 % | 6.4 % | 8.8 % | 6.2 % | | | 5.4 % | 8.7 % |
+| kakvec_ota | pair overlap | 100 mV | 217 | 147 | 186 | 196 | | | 186 | 196 |
 | kakvec_bias | OTA current | | 4.77 uA | 5.58 uA | 4.95 uA | 5.16 uA | | | 6.14 uA | 4.29 uA |
 | kakvec_cmfb | transconductance at VDD/2 | | 78 uS | 98 uS | 92 uS | 81 uS | | | 79 uS | 97 uS |
 | kakvec_core | DC gain, both chop states | 40.36 at tt | 40.374 | 40.348 | 40.374 | 40.354 | | | 40.371 | 40.352 |
@@ -134,7 +134,7 @@ Each block's shortest bench was run once at the crossings of the specification's
 | kakvec_clkdrv | S1 to S4 overlap | 2 to 5 ns | 4.36 to 4.55 | 2.41 to 2.52 | 2.88 to 3.07 | 4.04 to 4.14 | 3.11 to 3.24 | 3.40 to 3.55 | 2.78 to 2.93 | 3.73 to 3.85 |
 | kakvec_clkdrv | S_IN gap | 2 to 5 ns | 4.29 to 4.55 | 2.38 to 2.49 | 2.85 to 3.17 | 3.98 to 4.07 | 3.07 to 3.20 | 3.33 to 3.58 | 2.72 to 2.90 | 3.70 to 3.85 |
 
-Every block works at every crossing and meets its budget. The core's DC gain moves by 0.07 % across them, and its straight and crossed gains agree within 1e-5. The least OTA gain, 82.3 dB at ss, -20 C, 1.62 V with low passives, is at 0.5 V input common mode, where the n cascode of the output branch sits 12 mV into triode. At ff, 85 C the overlap begins at the first point of the sweep (0.5 V), so the two figures there are lower bounds. The OTA's offset search needs a fourth, 2 nV step at these gains: with three steps it missed the output level by 1.6 mV at ff, -20 C, 1.98 V and printed 0 dB. The full-swing headroom of the core at ss, 85 C, 1.62 V is the one case it misses, listed in the pending rows.
+Every block works at every crossing and meets its budget. The core's DC gain moves by 0.07 % across them, and its straight and crossed gains agree within 1e-5. The least OTA gain, 82.7 dB at ss, -20 C, 1.62 V with low passives, is at 0.5 V input common mode, where the n cascode of the output branch sits 12 mV into triode. At ss, 85 C and at both ff, 85 C columns the overlap begins at the first point of the sweep (0.5 V), so those figures are lower bounds. The OTA's offset search needs a fourth, 2 nV step at these gains: with three steps it missed the output level by 1.6 mV at ff, -20 C, 1.98 V and printed 0 dB. The full-swing headroom of the core at ss, 85 C, 1.62 V is the one case it misses, listed in the pending rows.
 
 ## Logic in the benches
 

@@ -109,6 +109,7 @@ The specification aims CI at 30 minutes. We aim the whole signoff run at 90 CPU-
 - **Attempt 2: the trim bench.** The reading at 27 C and 1.8 V is one deck for both temperatures of a sample, so the first run to finish it leaves its log for the other (30 of 60 runs took it so in CI). The untrimmed gain comes from static ratios instead of two more chopped readings, and the decks run at 1 us steps with a tighter reltol. CI took 15.9 minutes and 92 CPU-minutes. A second CI run of the same work with the OTA margin attempts and 320 ns steps at 78.125 kHz took 16.5 minutes and 99.9 CPU-minutes, so the CPU time of one run moves by several percent on this machine.
 - **Attempt 3: shorter runs.** One settling chop period ahead of the lock-in windows, one averaged chop period in the offset and drift benches, a start-up run to 160 us after the ramp, and reltol 5e-4 in the trim decks (each checked against the longer form, see the design notes). CI took 15.2 minutes and 93.6 CPU-minutes. The trim bench was still about 43 of them, and half of its check decks went to eight operating points that each started from scratch with gmin stepping.
 - **Attempt 4: one DC sweep a code.** The trim check reads its static gains from a two-point DC sweep of the input at each code, which needs one operating point from scratch where two separate points needed two. The figures of three samples at tt and 85 C are unchanged to the fifth digit. CI took 16.1 minutes and 96.3 CPU-minutes, inside the spread of the runs before, so the saving does not show against this machine's run-to-run variation. The bench figures were the same as in attempt 3. What is left is mostly the 60 trim runs and the kit's model files, which every ngspice start parses in about 7 s (about 150 starts in a run).
+- **Trim readings no longer shared (design review, finding 19).** Every trim run makes its own reading at 27 C and 1.8 V again, which adds 30 chopped decks to a CI run. The CI run of d7413bb, which also carries the OTA change, took 15.2 minutes and 93.6 CPU-minutes, inside the spread of the runs before, so the added decks do not show against this machine's run-to-run variation.
 
 ## Benches
 
