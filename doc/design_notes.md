@@ -69,7 +69,7 @@ The M1 gate sits only 0.50 V below vdda at ff, 85 C. There the OTA's unboosted p
 
 With no mismatch, the largest drift at 0.9 V over the nine conditions is 0.0017 % at tt, 0.0010 % at ss_cold and 0.0092 % at ff_hot (ff, 85 C, 1.98 V). Before the change ff read -0.107 % there.
 
-The error peak has moved below the band and grown, because the lower switch point makes the handoff sharper. It is the pairs' offset difference times the handoff's slope, and it is what the gain change across the input range sees with mismatch. The chopped cm_sweep bench over ten samples (signoff sim, reduced extraction) reads 0.29 to 1.03 % at ss_cold and 0.17 to 0.96 % at ff_hot, against 0.09 and 0.17 % with no mismatch. One sample at ss_cold is over the 1 % of the row, which is the pending row cm_sweep_mismatch.
+The error peak has moved below the band and grown. We have not isolated why it grew (a sharper handoff at the lower switch point is our guess), and the samples of the two netlists are not the same devices. It is the pairs' offset difference times the handoff's slope, and it is what the gain change across the input range sees with mismatch. The chopped cm_sweep bench over ten samples (signoff sim, reduced extraction) reads 0.29 to 1.03 % at ss_cold and 0.17 to 0.96 % at ff_hot, against 0.09 and 0.17 % with no mismatch. One sample at ss_cold is over the 1 % of the row, which is the pending row cm_sweep_mismatch.
 
 ### Drift from the trim point
 

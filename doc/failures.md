@@ -44,7 +44,7 @@ The figures here are from `benches/follower.sp` (static differential gain of the
 - **Attempt 4 (kept): boosters at 12/1 with lvt cascodes.** The booster Vsg follows the M1 gate over corners, since both are lvt pfets, and leaves the fold source 0.124 V and the cascode 0.11 V over vdsat at the worst corner (ff, 85 C), with the booster sinks 91 mV over vdsat at ss_cold (operating points at seven corners). The cascodes are lvt so that the booster output stays above its sink at ss_cold. The replica cascode bias went. The OTA gain at ff, 85 C is 59,000 to 63,000 in the circuit, and the follower error there is -0.016 % against -0.007 % at 27 C. OTA alone (ota.sp): 101 to 109 dB, phase margin 58 to 69 degrees, gm spread 5.5 to 8.9 %.
 - **Follower drift at 0.9 V over ten samples, attempt 4.** At tt the worst sample moved by 0.023 % from 27 C, 1.8 V to 85 C, 1.98 V, over the 0.02 % line, because the p pair still kept 0.4 to 0.8 % of the tail at 0.9 V and its share grows with temperature (make follower, stopped after the tt samples).
 - **Attempt 5 (kept): switch point 30 to 40 mV lower.** The replica resistor went from l = 230 to 190. vref reads 0.593 V at ss_cold, 0.580 V at tt and 0.568 V at ff_hot, the n tail keeps 63 to 71 mV over vdsat with the input at vref, and the p pair keeps 0.09 to 0.35 % of the tail at 0.9 V (ota.sp). The worst drift at tt fell to 0.011 % (signoff sim of the follower deck, ten samples, 27 C and 85 C at 1.8 V and 1.98 V).
-- **Gain change across the input range with mismatch (open).** The handoff still leaves a follower error peak near 0.6 V of -1.26 to +0.85 % over ten samples at tt (make follower), against about 0.7 % expected, because the lower switch point makes the handoff sharper in weak inversion. With attempt 4, the chopped cm_sweep bench over ten samples read 0.31 to 1.23 % at ss_cold (one sample over the 1 % row) and 0.17 to 0.76 % at ff_hot. Its nominal figure is the locked row, and that holds (0.10 % at ss_cold). Three attempts, each a run of cm_sweep over the same ten seeds at ss_cold:
+- **Gain change across the input range with mismatch (open).** The handoff still leaves a follower error peak near 0.6 V of -1.26 to +0.85 % over ten samples at tt (make follower), against about 0.7 % expected. Our guess is that the lower switch point makes the handoff sharper, but no run has isolated it, and the samples are not the same devices as the review's, because the OTA netlist changed. With attempt 4, the chopped cm_sweep bench over ten samples read 0.31 to 1.23 % at ss_cold (one sample over the 1 % row) and 0.17 to 0.76 % at ff_hot. Its nominal figure is the locked row, and that holds (0.10 % at ss_cold). Three attempts, each a run of cm_sweep over the same ten seeds at ss_cold:
   - Pairs at four times the area (p 160/4, n 80/4): 0.28 to 0.95 %, but the CCII phase margin fell to 31.8 degrees at ss_cold and 35.3 at ff_hot (ccii_loop), because the pair drains load the fold nodes. Rejected.
   - n tail at twice and four times the width, for a lower floor: 0.31 to 1.21 % and 0.32 to 1.19 %. No change, so the tail's saturation is not what sets it. Rejected.
   - The lower switch point of attempt 5: 0.29 to 1.03 %, the same sample still just over the row, and 0.17 to 0.96 % at ff_hot. Kept for the follower drift.
