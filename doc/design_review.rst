@@ -267,8 +267,8 @@ start-up and trim benches on the reduced extraction. Rows 19 to 22 came from it.
      - high
      - The switch point sits below the operating band, on a replica of the n
        pair's floor (design notes, OTA input crossover).
-     - ``make follower`` (table before and after in the design notes);
-       ``gain_trimmed`` over its 60 values, met
+     - the follower sweep before and after (``benches/follower.sp``, design
+       notes); ``gain_trimmed`` over its 60 values, met
 
 Review of the OTA handoff plan
 ------------------------------

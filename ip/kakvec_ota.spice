@@ -16,7 +16,7 @@ Xmnbn vbn vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=12 ad=0.435 as=0.435 pd=
 * current makes it, so the resistor drop rises with temperature as the diode falls.
 Xmpr vref ib vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.625 uA
 Xmnr vref vref rt vssa sky130_fd_pr__nfet_01v8_lvt w=9.26 l=2 ad=2.6854 as=2.6854 pd=19.1 ps=19.1 $ density of an n pair device at the full tail
-Xrr rt vssa vssa sky130_fd_pr__res_high_po w=0.35 l=190 $ about 0.13 V, leaves the n tail 60 to 70 mV over vdsat with the input at vref
+Xrr rt vssa vssa sky130_fd_pr__res_high_po w=0.35 l=190 $ about 0.13 V, leaves the n tail 63 to 71 mV over vdsat with the input at vref
 
 * INPUT PAIRS
 Xmp1 fl inp sp sp sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ weak inversion, well tied to source

@@ -25,7 +25,7 @@ Every block is hand-written SPICE in `ip/`, one block a file. `kakvec_amp` wires
 
 | block | what it is |
 |---|---|
-| kakvec_ota | folded cascode, lvt pairs in weak inversion, tail switched to the n pair at a replica of its floor (about 0.61 V), regulated n and p cascodes |
+| kakvec_ota | folded cascode, lvt pairs in weak inversion, tail switched to the n pair at a replica of its floor (0.57 to 0.59 V), regulated n and p cascodes |
 | kakvec_bias | weak-inversion beta multiplier (K = 8) for the OTA currents, started by a trickle from ibias, plain mirrors for the rest |
 | kakvec_cmfb | five-transistor amplifier with an lvt pair, VDD/2 from a 600 kOhm divider, output into a diode-connected nfet |
 | kakvec_core | M1 to M4 with cascodes and their bias copies, A_N and A_P boosters swapped by S3 and S4, S1 and S2, the R1 and R2 arrays with their force, sense and tap switches, the gain-select inverters, dummy units (drawn) |
@@ -35,7 +35,7 @@ Every block is hand-written SPICE in `ip/`, one block a file. `kakvec_amp` wires
 
 The core is built from small subcircuits: the resistor unit and strings of 3 to 10 units, four pass-gate sizes, a tap cell with its own select inverter, the booster swap (S3 or S4 for one booster) and the two boosters. It departs from the architecture in these places:
 - Every resistor is one unit of the kit's fixed-width res_high_po_2p85, 2.8 um long (448 Ohm), the device its layout generator draws. R1 is 6 units at gain 40 and R2 121 units a side at code 16, so R_out is about 60 kOhm and the output pole near 2.1 MHz with 1.24 pF.
-- M1 and M2 are 30/1.4 on seven units of source degeneration each. Degeneration cuts the copy pair's mismatch, which the trim removes, and its drift with temperature. W/L 21 keeps the M1 gate near 1.48 V at ff_hot, where the OTA output stage needs its p cascodes boosted (see OTA input crossover).
+- M1 and M2 are 30/1.4 on seven units of source degeneration each. Degeneration cuts the copy pair's mismatch, which the trim removes, and its drift with temperature. W/L 21 keeps the M1 gate near 1.48 V at ff_hot (ccii_loop, CI run of d7413bb), where the OTA output stage needs its p cascodes boosted (see OTA input crossover).
 - A_N regulates each M22 source at the M11 source of the side whose M2 it serves, rather than at a fixed vrefn, so M2's drain follows M1's. A_P senses through a pfet_01v8_lvt follower into an nfet_01v8_lvt pair. Every nfet body is at vssa.
 - The CMFB diode mirrors into M4b at a quarter of its size, so the CMFB steers about 0.9 uA a side.
 - The Miller network is split: 0.25 pF with 140 kOhm always in, 3.9 pF with 19 kOhm switched in at gains 1 and 12, and a common-mode-only 29 pF with 0.5 kOhm on the centre of the R1 string. Above gain 1 Cz hangs on an always-off device, so it never loads the gate node.
@@ -43,7 +43,7 @@ The core is built from small subcircuits: the resistor unit and strings of 3 to 
 
 ## OTA input crossover
 
-Each OTA hands its tail from the p pair to the n pair below the operating band, so the trim's common mode (0.9 V) is served by the n pair alone at every corner. Near the handoff the OTA's offset is a blend of the two pairs' offsets, and its slope against the common mode is a gain error of the X follower that chopping cannot remove. The switch reference is an lvt diode at the n pair's density (Xmnr) on a resistor (Xrr) that carries a copy of the OTA's PTAT bias current. The resistor drop rises with temperature as the diode falls, and the ratio to the bias resistor cancels the resistor corner, so vref sits 60 to 70 mV above the n pair's floor everywhere.
+Each OTA hands its tail from the p pair to the n pair below the operating band, so the trim's common mode (0.9 V) is served by the n pair alone at every corner. Near the handoff the OTA's offset is a blend of the two pairs' offsets, and its slope against the common mode is a gain error of the X follower that chopping cannot remove. The switch reference is an lvt diode at the n pair's density (Xmnr) on a resistor (Xrr) that carries a copy of the OTA's PTAT bias current. The resistor drop rises with temperature as the diode falls, and the ratio to the bias resistor cancels the resistor corner, so the n tail keeps 63 to 71 mV over vdsat with the input at vref at every corner.
 
 | corner | vref | n tail over vdsat, input at vref | p pair's share at 0.9 V | OTA gain | phase margin | gm spread |
 |---|---|---|---|---|---|---|
@@ -51,13 +51,13 @@ Each OTA hands its tail from the p pair to the n pair below the operating band, 
 | tt | 0.580 V | 69 mV | 0.17 % | 109.3 dB | 65.6 deg | 6.0 % |
 | ff_hot | 0.568 V | 71 mV | 0.35 % | 101.1 dB | 58.2 deg | 5.7 % |
 
-These are from `benches/ota.sp` with the kit's corner files (hand runs). With the switch forced low, the n tail reaches vdsat at an input of 0.56 V at ss_cold, tt, ff_hot, ss at 85 C and ff at -20 C, which is the lower edge of the window. The upper edge is set by the p pair's share at 0.9 V. With vref 35 mV higher the worst sample drifted by 0.023 % at tt (design failures, OTA input crossover).
+These are from `benches/ota.sp` with the kit's corner files (hand runs). With the switch forced low (hand runs of the OTA and its bias alone, kit corner files), the n tail reaches vdsat with the whole tail current at an input of 0.56 V at ss_cold, tt, ff_hot, ss at 85 C and ff at -20 C, which is the lower edge of the window. The upper edge is set by the p pair's share at 0.9 V. With vref 35 mV higher the worst sample drifted by 0.023 % at tt (design failures, OTA input crossover).
 
-The M1 gate sits only 0.50 V below vdda at ff, 85 C. There the OTA's unboosted p cascode had 0.215 V and the OTA's gain in the circuit fell to 3,900, which the gate's nine-fold swing against Y turned into a follower error of -0.24 %. The p cascodes are now lvt devices regulated by one-transistor lvt boosters (Xmqb), whose Vsg moves with the M1 gate over the corners. The replica cascode bias is gone.
+The M1 gate sits only 0.50 V below vdda at ff, 85 C (operating point of the whole macro, schematic). There the OTA's unboosted p cascode had 0.215 V and the OTA's gain in the circuit fell to 3,900 (signoff sim of a copy of the follower deck that also prints the gate swing, ff_hot at 85 C), which the gate's nine-fold swing against Y turned into a follower error of -0.24 %. The p cascodes are now lvt devices regulated by one-transistor lvt boosters (Xmqb), whose Vsg moves with the M1 gate over the corners. The replica cascode bias is gone.
 
 ### Follower sweep
 
-`make follower` runs `benches/follower.sp` (static differential gain of the sense taps against Y at 15 mV in, gain 40, code 16, clocks held, schematic) at 1.62, 1.8 and 1.98 V and at -20, 27 and 85 C, with no mismatch at every corner and over ten fixed-seed samples at tt, and prints `benches/follower_table.tcl`'s tables. Each sample's drift is taken against its own reading at 27 C and 1.8 V. The before column is the same target run on the previous OTA netlist (switch at a VDD/2 divider, replica-biased p cascodes).
+`make follower` runs `benches/follower.sp` (static differential gain of the sense taps against Y at 15 mV in, gain 40, code 16, clocks held, schematic) at 1.62, 1.8 and 1.98 V and at -20, 27 and 85 C, with no mismatch at every corner and over ten fixed-seed samples at tt, and prints `benches/follower_table.tcl`'s tables. Each sample's drift is taken against its own reading at 27 C and 1.8 V. The before column is the same deck and sweep run by signoff sim on the previous OTA netlist (switch at a VDD/2 divider, replica-biased p cascodes).
 
 | tt, ten samples | before | after |
 |---|---|---|
@@ -67,9 +67,9 @@ The M1 gate sits only 0.50 V below vdda at ff, 85 C. There the OTA's unboosted p
 | largest drift at 85 C, 1.98 V | 0.213 % | 0.011 % |
 | error peak over the input range, 27 C, 1.8 V | -0.467 to +0.654 % at 0.9 V | -1.192 to +0.810 % at 0.6 V |
 
-With no mismatch, the largest drift at 0.9 V over the nine conditions is 0.0017 % at tt, 0.0010 % at ss_cold and 0.0092 % at ff_hot (ff, 85 C, 1.98 V). Before the change ff read -0.107 % there.
+With no mismatch, the largest drift at 0.9 V over the nine conditions is 0.0017 % at tt, 0.0010 % at ss_cold and 0.0092 % at ff_hot (ff, 85 C, 1.98 V). Before the change ff read -0.107 % there (the same deck and sweep on the previous netlist).
 
-The error peak has moved below the band and grown. We have not isolated why it grew (a sharper handoff at the lower switch point is our guess), and the samples of the two netlists are not the same devices. It is the pairs' offset difference times the handoff's slope, and it is what the gain change across the input range sees with mismatch. The chopped cm_sweep bench over ten samples (signoff sim, reduced extraction) reads 0.29 to 1.03 % at ss_cold and 0.17 to 0.96 % at ff_hot, against 0.09 and 0.17 % with no mismatch. One sample at ss_cold is over the 1 % of the row, which is the pending row cm_sweep_mismatch.
+The error peak has moved below the band and grown. We have not isolated why it grew (a sharper handoff at the lower switch point is our guess), and the samples of the two netlists are not the same devices. It is the pairs' offset difference times the handoff's slope, and it is what the gain change across the input range sees with mismatch. The chopped cm_sweep bench over ten samples (signoff sim, reduced extraction) reads 0.29 to 1.03 % at ss_cold and 0.17 to 0.96 % at ff_hot, against 0.09 and 0.17 % with no mismatch (CI run of d7413bb). One sample at ss_cold is over the 1 % of the row, which is the pending row cm_sweep_mismatch.
 
 ### Drift from the trim point
 

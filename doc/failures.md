@@ -36,16 +36,16 @@ Each entry is a failure met while designing, with its cause and its fix. The ent
 
 The figures here are from `benches/follower.sp` (static differential gain of the sense taps against Y at 15 mV in, clocks held, schematic) and `benches/ota.sp`, both run with `signoff sim` or with the kit's corner files.
 
-- **Trimmed gain missed on the drawn core (-0.452 % at ss_cold and -20 C, 4 of 60).** The OTA switched its tail from the p pair to the n pair at vref, a VDD/2 divider, so the handoff sat at the trim's common mode of 0.9 V and moved 90 mV with each supply end. The blend of the two pairs' offsets then acts as a gain error of the X follower (at tt and 1.8 V, -0.47 to +0.65 % at 0.9 V over ten samples, make follower before the change). The run that isolated it held the netlist and moved only the common mode: the same samples drift by under 0.1 % from 1.8 V to 1.62 V at 0.6 V or 1.15 V.
+- **Trimmed gain missed on the drawn core (-0.452 % at ss_cold and -20 C, 4 of 60).** The OTA switched its tail from the p pair to the n pair at vref, a VDD/2 divider, so the handoff sat at the trim's common mode of 0.9 V and moved 90 mV with each supply end. The blend of the two pairs' offsets then acts as a gain error of the X follower (at tt and 1.8 V, -0.47 to +0.65 % at 0.9 V over ten samples, the follower deck on the previous netlist). The review's run that isolated it held the netlist and moved only the common mode: the same samples drift by under 0.1 % from 1.8 V to 1.62 V at 0.6 V or 1.15 V.
 - **Attempt 1 (kept): switch reference on a replica of the n pair's floor.** vref is an lvt diode at the n pair's density on a resistor that carries a copy of the PTAT bias current, so the resistor drop rises with temperature as the diode falls. It reads 0.619 V at ss_cold, 0.612 V at tt and 0.608 V at ff_hot (ota.sp). With the input at vref the n tail has 85 to 104 mV over vdsat, and at 0.9 V the p pair keeps 0.2 to 0.8 % of the tail. With the switch forced low, the n tail reaches vdsat at an input of 0.56 V at all five corners tried, which is the floor that vref must stay above. At tt over ten samples the follower error at 0.9 V fell to -0.041 to -0.007 % (signoff sim of the follower deck), but every sample moved by about -0.03 % from 27 C to 85 C, and ff, 85 C still read -0.24 % with no mismatch.
-- **The static term at ff, 85 C (finding H4).** The follower error is the M1 gate swing over the OTA gain, and the gate moves about 9 times the Y signal. At ff, 85 C the OTA's gain in the circuit (gate swing over OTA input error) fell from 21,000 at 27 C to 3,900 with the n pair on, because the M1 gate sits only 0.50 V below vdda there and left the p cascode 0.215 V of Vds against 0.115 V of vdsat. The run that isolated it changed only the p cascode's drive (attempt 4), which took the 85 C gain to 59,000 at the same gate level.
+- **The static term at ff, 85 C (finding H4).** The follower error is the M1 gate swing over the OTA gain, and the gate moves about 9 times the Y signal. At ff, 85 C the OTA's gain in the circuit (gate swing over OTA input error) fell from 21,000 at 27 C to 3,900 with the n pair on, because the M1 gate sits only 0.50 V below vdda there and left the p cascode 0.215 V of Vds against 0.115 V of vdsat. The run that isolated it changed only the p cascodes and their gate drive (attempt 4), with the gate level, the pairs and the fold sources as they were, and took the 85 C gain to 59,000.
 - **Attempt 2 (rejected): longer devices.** With the OTA gain read at ff, 85 C, the p cascodes at 48/3 gained 2.8 dB, the n pair at 80/4 2.6 dB, and the fold sources at 160/8 lost 0.4 dB (signoff sim of the follower deck at three common modes). None comes near the 13 dB needed.
-- **Attempt 3 (rejected): p cascode boosters at 20/0.5.** A one-transistor lvt pfet booster holds each fold node one Vsg below vdda. At 20/0.5 that Vsg was 0.104 V at ff_hot and put the fold source in triode (vdsat 0.122 V), so the gain at 85 C did not move.
+- **Attempt 3 (rejected): p cascode boosters at 20/0.5.** A one-transistor lvt pfet booster holds each fold node one Vsg below vdda. At 20/0.5 that Vsg was 0.104 V at ff_hot and put the fold source in triode (vdsat 0.122 V, operating point of the whole macro), so the gain at 85 C did not move (signoff sim of the follower deck at three common modes).
 - **Attempt 4 (kept): boosters at 12/1 with lvt cascodes.** The booster Vsg follows the M1 gate over corners, since both are lvt pfets, and leaves the fold source 0.124 V and the cascode 0.11 V over vdsat at the worst corner (ff, 85 C), with the booster sinks 91 mV over vdsat at ss_cold (operating points at seven corners). The cascodes are lvt so that the booster output stays above its sink at ss_cold. The replica cascode bias went. The OTA gain at ff, 85 C is 59,000 to 63,000 in the circuit, and the follower error there is -0.016 % against -0.007 % at 27 C. OTA alone (ota.sp): 101 to 109 dB, phase margin 58 to 69 degrees, gm spread 5.5 to 8.9 %.
-- **Follower drift at 0.9 V over ten samples, attempt 4.** At tt the worst sample moved by 0.023 % from 27 C, 1.8 V to 85 C, 1.98 V, over the 0.02 % line, because the p pair still kept 0.4 to 0.8 % of the tail at 0.9 V and its share grows with temperature (make follower, stopped after the tt samples).
+- **Follower drift at 0.9 V over ten samples, attempt 4.** At tt the worst sample moved by 0.023 % from 27 C, 1.8 V to 85 C, 1.98 V, over the 0.02 % line, because the p pair still kept 0.4 to 0.8 % of the tail at 0.9 V and its share grows with temperature (make follower, stopped after the tt samples). Attempt 5, which moved only the switch point, halved it.
 - **Attempt 5 (kept): switch point 30 to 40 mV lower.** The replica resistor went from l = 230 to 190. vref reads 0.593 V at ss_cold, 0.580 V at tt and 0.568 V at ff_hot, the n tail keeps 63 to 71 mV over vdsat with the input at vref, and the p pair keeps 0.09 to 0.35 % of the tail at 0.9 V (ota.sp). The worst drift at tt fell to 0.011 % (signoff sim of the follower deck, ten samples, 27 C and 85 C at 1.8 V and 1.98 V).
 - **Gain change across the input range with mismatch (open).** The handoff still leaves a follower error peak near 0.6 V of -1.26 to +0.85 % over ten samples at tt (make follower), against about 0.7 % expected. Our guess is that the lower switch point makes the handoff sharper, but no run has isolated it, and the samples are not the same devices as the review's, because the OTA netlist changed. With attempt 4, the chopped cm_sweep bench over ten samples read 0.31 to 1.23 % at ss_cold (one sample over the 1 % row) and 0.17 to 0.76 % at ff_hot. Its nominal figure is the locked row, and that holds (0.10 % at ss_cold). Three attempts, each a run of cm_sweep over the same ten seeds at ss_cold:
-  - Pairs at four times the area (p 160/4, n 80/4): 0.28 to 0.95 %, but the CCII phase margin fell to 31.8 degrees at ss_cold and 35.3 at ff_hot (ccii_loop), because the pair drains load the fold nodes. Rejected.
+  - Pairs at four times the area (p 160/4, n 80/4): 0.28 to 0.95 %, but the CCII phase margin fell to 31.8 degrees at ss_cold and 35.3 at ff_hot (ccii_loop), which we put on the larger pair drains at the fold nodes without a run that isolates it. Rejected.
   - n tail at twice and four times the width, for a lower floor: 0.31 to 1.21 % and 0.32 to 1.19 %. No change, so the tail's saturation is not what sets it. Rejected.
   - The lower switch point of attempt 5: 0.29 to 1.03 %, the same sample still just over the row, and 0.17 to 0.96 % at ff_hot. Kept for the follower drift.
   The peak is the pairs' offset difference times the handoff's slope, and the slope that keeps the 0.9 V tail small is the one that raises the peak. A degenerated switch with a lower centre is the next thing to try.
@@ -123,4 +123,6 @@ The specification aims CI at 30 minutes. We aim the whole signoff run at 90 CPU-
 - **A_P margin overstated by a hand copy.** booster_loop.sp copied one side of the core with stale sizes and gave 68.5 degrees at tt and 66.8 at ff_hot. Broken in the core that signoff hands the bench, the same cells give 66.6 and 64.6. The loop benches now split the loop's net in the handed netlist (finding 13).
 - **CCII f0 misread.** The old ccii_loop printed the unity-gain frequency of the left loop, broken alone, as f0 (3.2 MHz on the first core). The CCII current transfer gives f0 of 1.5 MHz and tau0 - tauz of 99 ns on the first core, and 2.0 MHz and 76 ns at tt on the second. ccii_loop now prints both from the transfer.
 - **DC loop gain read at 10 Hz.** At gain 1 that understated the loop gain by 14.7 dB. The loop sweeps now start at 0.1 Hz and check that the phase there lies near the real axis before the sign is read.
+- **OTA offset search missed the level at the new gain.** With 101 to 117 dB of OTA gain, the last 0.1 uV step of ota.sp's search moved the output by about 78 mV, so at ff, -20 C, 1.98 V it stopped 1.6 mV from the level and the bench printed 0 dB at 0.5 V input common mode (crossings run). A fourth step of 2 nV lands within 0.002 mV.
+- **NaN taken as a number.** Tcl's `string is double` accepts NaN, so the first follower table script would have tabled a NaN reading. Its tcltest case for a garbled value caught it, and the script now takes only plain decimal numbers.
 - **wrdata files in the project root.** A command bench starts in the project root, so relative output paths landed there. The loop benches run ngspice in $SIGNOFF_DIR.
