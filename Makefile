@@ -2,7 +2,7 @@ SHELL := /bin/bash
 KIT := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 BUILD := build
 
-.PHONY: all logic layout pex layout-png demo test thresholds copy-sigma follower clean
+.PHONY: all logic layout pex layout-png demo test thresholds copy-sigma follower sweep clean
 
 all: logic layout pex
 
@@ -62,6 +62,11 @@ demo: logic
 # TESTS
 test: logic layout pex
 	tclsh tests/follower_table.test
+	tclsh tests/trim.test
+	tclsh tests/measure.test
+	tclsh tests/flow.test
+	tclsh tests/model.test
+	tclsh tests/datasheet_table.test
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; \
@@ -116,5 +121,73 @@ follower: $(SWEEPS)
 	  tclsh benches/follower_table.tcl $$out/spec/follower || exit 1; \
 	done
 
+# LOCK-IN SWEEP OF THE MODEL
+# The model takes its parameters at each corner from the same block simulations as the model
+# bench, on the extracted core, and runs from 10 kHz to 2 MHz. A corner whose parameters
+# or model runs fail keeps its table, with the failed rows, and fails the target at the end.
+SWEEP_CONFIG := $(BUILD)/sweep/model_sweep.toml
+SWEEP_CORNERS ?= tt ss_cold ff_hot
+
+$(SWEEP_CONFIG): signoff/kakvec.toml
+	mkdir -p $(@D)
+	{ sed -n '/^include = /p; /^\[library\]/,/^schematic = /p; /^\[\[cell\]\]/,/^extracted = /p' signoff/kakvec.toml; \
+	  echo '[[bench]]'; echo 'name = "model_sweep"'; echo 'command = "tclsh benches/model.tcl sweep"'; \
+	  grep -m1 '^cell = ' signoff/kakvec.toml; } > $@
+
+sweep: pex $(SWEEP_CONFIG)
+	status=0; \
+	for corner in $(SWEEP_CORNERS); do \
+	  out=$(BUILD)/sweep/$$corner; rm -rf $$out; \
+	  signoff sim $(SWEEP_CONFIG) model_sweep --corner $$corner --out $$out > $$out.log 2>&1 || status=1; \
+	  table=$$out/spec/model_sweep/$$corner/sweep.txt; \
+	  if [ -s $$table ]; then cp $$table $(BUILD)/sweep/$$corner.txt; \
+	  else echo "0 failed no sweep table, see $$out.log" > $(BUILD)/sweep/$$corner.txt; status=1; fi; \
+	  echo "== $$corner"; cat $(BUILD)/sweep/$$corner.txt; \
+	done; \
+	exit $$status
+
 clean:
 	rm -rf $(BUILD)
+
+# DATASHEET
+# matplotlib is not among the machine's packages, so the plots run in a venv of their own.
+# The lock-in plot also needs `make sweep` and a signoff run of signoff/kakvec.toml.
+.PHONY: plots trim-codes datasheet-table
+
+VENV := $(BUILD)/venv
+TRIM_CONFIG := $(BUILD)/trim_codes/trim_codes.toml
+TRIM_CORNERS := tt ss_cold ff_hot
+DATASHEET_SPEC ?= $(BUILD)/signoff/kakvec/spec
+DATASHEET_CORE_SPEC ?= $(BUILD)/signoff/kakvec_core/spec
+
+$(VENV)/installed:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet matplotlib
+	touch $@
+
+# The trim codes run on the reduced extraction of the core, as the whole-macro rows do
+$(TRIM_CONFIG): signoff/kakvec.toml
+	mkdir -p $(@D)
+	{ sed -n '/^include = /p; /^\[library\]/,/^schematic = /p; /^\[\[cell\]\]/,/^extracted = /p' signoff/kakvec.toml; \
+	  echo '[[bench]]'; echo 'name = "trim_codes"'; echo 'deck = "benches/trim_codes.sp"'; } > $@
+
+# One signoff sim a corner, about five CPU-minutes each. The log is kept only when the run
+# succeeds, so a failed corner runs again next time.
+trim-codes: $(foreach corner,$(TRIM_CORNERS),$(BUILD)/trim_codes/$(corner).log)
+
+$(BUILD)/trim_codes/%.log: benches/trim_codes.sp benches/macro.inc benches/selects.inc benches/fixture.inc \
+  $(wildcard ip/*.spice) $(BUILD)/pex/kakvec_core.spice | $(TRIM_CONFIG)
+	rm -rf $(BUILD)/trim_codes/$* $@
+	signoff sim $(TRIM_CONFIG) trim_codes --corner $* --out $(BUILD)/trim_codes/$* > $@.tmp 2>&1 || { cat $@.tmp; exit 1; }
+	mv $@.tmp $@
+
+plots: $(VENV)/installed trim-codes
+	$(VENV)/bin/python doc/plots.py lockin --sweep $(BUILD)/sweep --spec $(DATASHEET_SPEC) --out doc/lockin_error.png
+	$(VENV)/bin/python doc/plots.py trim --runs $(BUILD)/trim_codes --out doc/trim_codes.png
+
+# DATASHEET_RUN names the run in the table, for example "CI run of commit 550241d"
+datasheet-table:
+	test -n "$(DATASHEET_RUN)" || { echo "datasheet-table: DATASHEET_RUN is not set"; exit 1; }
+	tclsh doc/datasheet_table.tcl doc/datasheet.md "$(DATASHEET_RUN)" \
+	  signoff/kakvec.toml $(DATASHEET_SPEC)/table.md $(DATASHEET_SPEC)/values.csv \
+	  signoff/kakvec_core.toml $(DATASHEET_CORE_SPEC)/table.md $(DATASHEET_CORE_SPEC)/values.csv

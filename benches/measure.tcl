@@ -2,6 +2,14 @@ namespace eval ::kakvec::measure {
     namespace export *
 
     # READING
+    # Tcl's own test takes nan, inf and 0x10, which no simulator prints for a value
+    proc is_number {field} {
+        if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $field]} {
+            return 0
+        }
+        return [expr {abs([scan $field %g]) < 1e300}]
+    }
+
     # A table from ngspice's wrdata with wr_singlescale and wr_vecnames: a header of
     # names, then rows of numbers. Returns a dict of name to column list.
     proc read_table {path} {
@@ -28,7 +36,7 @@ namespace eval ::kakvec::measure {
                 error "row $row of $path has [llength $fields] fields, $count expected"
             }
             foreach name $names field $fields {
-                if {![string is double -strict $field]} {
+                if {![is_number $field]} {
                     error "row $row of $path holds \"$field\", not a number"
                 }
                 dict lappend columns $name $field
@@ -68,7 +76,7 @@ namespace eval ::kakvec::measure {
                 error "$path has no value for $name"
             }
             set value [dict get $values $name]
-            if {![string is double -strict $value]} {
+            if {![is_number $value]} {
                 error "$path gives $name as \"$value\", not a number"
             }
             dict set result $name $value
@@ -115,6 +123,9 @@ namespace eval ::kakvec::measure {
     # the clk grid. Edges come a little after their clk edge, so a window that starts
     # or ends on a clk edge takes the ck edge that follows it.
     proc check_periods {edges tclk clocks from to} {
+        if {$to <= $from} {
+            error "the window from [format %.6g $from] to [format %.6g $to] s holds no whole ck period"
+        }
         set slack [expr {0.5 * $tclk}]
         set first -1
         set last -1

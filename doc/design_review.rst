@@ -9,7 +9,7 @@ benches at the corners and crossings, which gave rows 11 to 18. The drawn core
 and the plan for the OTA handoff were reviewed in the same way (rows 19 to 22
 and H1 to H4). Every fix below is in the design, except where the row says that
 the case stays open. The last column names the bench, run or test that covers the
-case; those marked *to come* are on the pending list in ``signoff/pending``.
+case.
 
 Review of the plan
 ------------------
@@ -96,7 +96,8 @@ Review of the plan
      - medium
      - ck_q leads ck_i by 90 degrees; the phase is the input's at the clk edge on
        which ck_i rises; later delay counts as error; benches use 30 degrees.
-     - ``top_78k`` and ``top_250k`` phase figures; the logic bench (*to come*)
+     - ``top_78k`` and ``top_250k`` phase figures; the ``logic`` bench checks the
+       ck_i and ck_q edges against clk for k = 2 to 100 in both quad settings
    * - 9
      - Lock-in sweep, div changed from 32 to 10 at count 100. An equality compare
        runs the counter to 511 and freezes S1 to S4 for 41 us; div = 0 stops
@@ -104,8 +105,10 @@ Review of the plan
      - medium
      - div, quad and chop are taken at the counter's wrap with a compare of
        count >= 4k - 1, and k below 2 acts as 2.
-     - logic bench cases for div changed mid-run, div 0 and 1, reset mid-run
-       (*to come*)
+     - ``logic`` bench cases for div changed mid-run (32 to 10 at count 100 and
+       four more), div 0 and 1, reset mid-run; the planted fault
+       ``wrap_equality`` (an equality compare at the wrap) is caught by that
+       bench with 152 failures
    * - 10
      - CI on a 2-core machine. About 67,000 time points for top_78k and two to
        three CPU-hours in all approach the CI time limit.
@@ -132,7 +135,8 @@ Review of the plan
        and t = 0 is defined by it. While rst_n is low the held settings follow
        the pins, so the first period after reset already has the pins' k. The top
        benches take their phase reference from ``sync`` alone.
-     - top benches; the logic bench (*to come*)
+     - top benches; the ``logic`` bench checks sync on every clk cycle and the
+       first period after reset at the pins' k; ``logic_reset``
 
 Review of the first build
 -------------------------

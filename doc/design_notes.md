@@ -136,6 +136,52 @@ Each block's shortest bench was run once at the crossings of the specification's
 
 Every block works at every crossing and meets its budget. The core's DC gain moves by 0.07 % across them, and its straight and crossed gains agree within 1e-5. The least OTA gain, 82.7 dB at ss, -20 C, 1.62 V with low passives, is at 0.5 V input common mode, where the n cascode of the output branch sits 12 mV into triode. At ss, 85 C and at both ff, 85 C columns the overlap begins at the first point of the sweep (0.5 V), so those figures are lower bounds. The OTA's offset search needs a fourth, 2 nV step at these gains: with three steps it missed the output level by 1.6 mV at ff, -20 C, 1.98 V and printed 0 dB. The full-swing headroom of the core at ss, 85 C, 1.62 V is the one case it misses, listed in the pending rows.
 
+## Real-number model
+
+`model/kakvec.sv` models the macro at gain 40 in Icarus at a fixed 5 ns step. The differential output is
+
+vd = G(code) P(s) c(t) H(s) [c_in(t) vin]
+
+with H = (1 + s tauz) / (1 + s tau0) the CCII current transfer, P = 1 / (1 + s R_out C_out) the output pole, c(t) the output chopper (+1 while ck is high, -1 while it is low), c_in = c in lock-in mode and 1 in vector mode, and G(code) = G16 (1 + step (code - 16)) the R2 taps. ck follows the counter of kakvec_ctrl on the 10 MHz grid, so every chop edge falls on a step boundary. Each one-pole section is updated exactly for an input linear over the step. The lead-lag is tauz/tau0 of its input plus the rest through one pole. The lock-in takes I = (2/T) integral(vd sin psi) and Q = (2/T) integral(vd cos psi) over whole chop periods after one period of settling, with psi the input's phase, and the window must hold whole signal periods. The chop-edge loss 4 f_chop (tau0 - tauz) comes out of H and c(t) without a term of its own.
+
+The model bench (`benches/model.tcl`, row model_agreement) takes the parameters at its corner from block simulations of the same netlist:
+
+| parameter | simulation |
+|---|---|
+| G16 | DC gain at code 16 from +-15 mV, each chop state held in turn, the two states averaged |
+| step | DC gain at codes 0 and 31 the same way, (G31 - G0) / (31 G16) |
+| tau0, tauz | `benches/ccii_loop.tcl` at gain 40: f0 of the X follower and tau0 - tauz of the whole transfer at 10 kHz |
+| R_out, C_out | differential output impedance a side in the crossed state at code 16, its low-frequency value and its -3 dB point |
+
+It then runs the model at 78.125 kHz (32 chop periods), 250 kHz and 1.25 MHz (2 each), and the transistors in lock-in mode at 78.125 kHz with the chop clock from a source whose edges are the model's. It prints the in-phase output of both against the input's phase and their difference (`inphase_err_pct`), and the model's own magnitude and phase errors, which rows of our own judge. The figures below are from `signoff sim signoff/kakvec.toml model` at each corner, which takes about 2.2 CPU-minutes a corner.
+
+| corner | G16 | tau0 | tauz | R_out | C_out | model I | transistors I | difference |
+|---|---|---|---|---|---|---|---|---|
+| tt | 40.383 | 105.8 ns | 4.3 ns | 61.3 kOhm | 1.674 pF | 397.53 mV | 396.51 mV | +0.26 % |
+| ss_cold | 40.417 | 118.7 ns | 9.3 ns | 77.9 kOhm | 1.595 pF | 396.64 mV | 396.64 mV | -0.002 % |
+| ff_hot | 40.377 | 100.7 ns | 3.3 ns | 53.3 kOhm | 1.656 pF | 398.12 mV | 397.28 mV | +0.21 % |
+
+The step is 0.2479 % at every corner, since it is a ratio of one resistor unit. The model leaves out the second output pole near 2 MHz, the booster doublet, charge injection and chop residue, the source impedance, noise and offset, and the gains other than 40. Against the transistor rows of the CI run of d7413bb it reads 0.006 to 0.020 dB lower at 250 kHz, 0.06 to 0.08 degrees less phase lag at 78.125 kHz, and 0.20 to 0.39 dB lower at 1.25 MHz. We have not traced the difference at 1.25 MHz.
+
+`make sweep` runs the model alone from 10 kHz to 2 MHz at each corner, its parameters taken the same way (bench `model_sweep`, a mode of the same script), and writes `build/sweep/CORNER.txt`. A frequency whose model run fails stays in the table as a failed row, and the target then fails. The datasheet's lock-in plot is drawn from these tables.
+
+The model's correlation, one-pole update and parameter file reading have tcltest cases in `tests/model.test` (a sine of known amplitude and phase, a step and a ramp through one pole, a flat path at gain 20, an output pole at the signal frequency, a window of part of a signal period, and ten parameter files that must fail), and so do the bench's fits.
+
+## Logic bench and flow
+
+`benches/logic.tcl` (bench `logic`) compiles `rtl/kakvec_ctrl.sv` with two testbenches in Icarus and prints their figures:
+- `benches/logic/kakvec_ctrl_tb.sv` compares kakvec_ctrl with a cycle model of its timing on every clk cycle (9,656 cycles) and prints `failures`. A monitor also fails any change of ck, ckin or sync away from a rising clk edge outside reset. The cases are the first period after reset at the pins' k, ck_i and ck_q edges for k = 2, 3, 4, 5, 8, 13, 32 and 100 in both quad and chop settings, div 0 and 1 acting as 2, div 127, div changed within a period (32 to 10 at count 100, 10 to 32, a change in the last cycle, two changes in one period, 127 to 0), quad and chop taken at the wrap alone, reset asserted within a period and in its last cycle, and every gain and trim decode.
+- `benches/logic/kakvec_ctrl_reset_tb.sv` checks every output for X or Z under reset with the clock stopped, at the end of every reset and on every clk cycle after release, over six pin sets (1,647 checks), and prints `unknown_outputs`.
+
+The planted logic fault `wrap_equality` replaces the wrap's `>=` with `==`. The count that reset leaves is then no wrap, so the first period after reset runs at k = 2 without sync, and the bench counts 152 failures. A terminal taken from the pins instead of the held k fails the div 32 to 10 case.
+
+`flow/kakvec_ctrl.tcl` (bench `flow`) takes kakvec_ctrl through OpenROAD-flow-scripts on sky130hd from an empty folder under the run folder, with `flow/config.mk` and `flow/kakvec_ctrl.sdc`:
+- CORNERS = slow fast, with ss_n40C_1v60 and ff_n40C_1v95. At 1.60 V the cold slow view is the slower one for this block (0.44 ns less setup slack than ss_100C_1v60), and ff_100C_1v95 differed by 3 ps of hold slack.
+- clk at 100 ns, a derate of 0.95 early and 1.05 late, HOLD_SLACK_MARGIN = 0.1, and every static pin and rst_n as an ordinary input at 0 to 20 ns, so hold is checked with no credit from the driver outside.
+- Route violations are the flow's own detailed-route DRC count. The slacks come from OpenSTA on the routed netlist and its SPEF with one corner's Liberty loaded at a time. A missing report, an OpenSTA error or warning, or an infinite slack fails the script.
+
+The block holds 410 cells with fill and tap in 7,298 um2 at 0.42 utilisation, and the flow takes about 2.5 minutes on two cores.
+
 ## Logic in the benches
 
 The whole-macro benches run kakvec_ctrl as its Yosys gate netlist (`make logic` writes `build/ctrl/kakvec_ctrl.spice`), on XSPICE digital cells in `benches/gates.inc` whose pin order `benches/gates.il` fixes. XSPICE cells keep their state in event memory that ngspice backs up with a rejected step, which d_cosim could not. The bench clock is an XSPICE digital oscillator. The outputs reach the macro through dac_bridges with 1 ns edges at the vccd level. The Icarus build of the RTL still serves the logic's own bench (`benches/ctrl_cosim.sp`).

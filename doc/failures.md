@@ -126,3 +126,5 @@ The specification aims CI at 30 minutes. We aim the whole signoff run at 90 CPU-
 - **OTA offset search missed the level at the new gain.** With 101 to 117 dB of OTA gain, the last 0.1 uV step of ota.sp's search moved the output by about 78 mV, so at ff, -20 C, 1.98 V it stopped 1.6 mV from the level and the bench printed 0 dB at 0.5 V input common mode (crossings run). A fourth step of 2 nV lands within 0.002 mV.
 - **NaN taken as a number.** Tcl's `string is double` accepts NaN, so the first follower table script would have tabled a NaN reading. Its tcltest case for a garbled value caught it, and the script now takes only plain decimal numbers.
 - **wrdata files in the project root.** A command bench starts in the project root, so relative output paths landed there. The loop benches run ngspice in $SIGNOFF_DIR.
+- **NaN and an empty window in the lock-in reading.** The tcltest cases of `benches/measure.tcl` found that `read_table` and `read_params` took nan, inf and 0x10 as numbers, and that `check_periods` counted one period in a window of no length. A NaN would have stopped the correlation later with a Tcl error that names no file. Both readers now take only plain finite decimals, and a window whose end is not after its start fails. No printed figure moved, because no run had met either case.
+- **An overflowing trim reading.** The trim procedure's `number` took 1e400, which Tcl turns into Inf and which then gave code 0 with no error. Its tcltest case caught it, and the procedure now takes finite decimal numbers only.
