@@ -1,6 +1,6 @@
 # Kakvec
 
-Kakvec is a chopped, current-mode instrumentation amplifier hard macro on SKY130 (sky130A, 1.8 V devices). It is the lock-in front end of a gas and impedance readout chip. Two second-generation current conveyors (CCIIs) copy the input difference across R1 and mirror that current into R2, so the differential gain is R2/R1 (1, 12, 20 or 40). The cascodes of the output mirrors are gain-boosted by simple differential pairs whose offset is chopped away by S3 and S4. Each CCII's OTA hands its tail from its p pair to its n pair below the operating band, at a replica of the n pair's floor, so the trim's common mode is served by one pair at every corner. Switch matrices around the mirrors chop the signal at 20 kHz, so a sine passes through at its own frequency to a digital lock-in on the output. The same matrices can also demodulate in the amplifier (vector mode). A small logic block divides the 10 MHz bench clock into the switching clock and decodes the static gain and trim pins. A 5-bit trim of R2 in 0.25 % steps is set in production by the procedure in `trim/trim.tcl`.
+Kakvec is a chopped, current-mode instrumentation amplifier hard macro on SKY130 (sky130A, 1.8 V devices). It is the lock-in front end of a gas and impedance readout chip. Two second-generation current conveyors (CCIIs) copy the input difference across R1 and mirror that current into R2, so the differential gain is R2/R1 (1, 12, 20 or 40). The cascodes of the output mirrors are gain-boosted by simple differential pairs whose offset is chopped away by S3 and S4. Each CCII's OTA hands its tail from its p pair to its n pair below the operating band, at a replica of the n pair's floor, so the trim's common mode is served by one pair at every corner. Switch matrices around the mirrors chop the signal at 20 kHz, so a sine passes through at its own frequency to a digital lock-in on the output. The same matrices can also demodulate in the amplifier (vector mode). A small logic block divides the 10 MHz bench clock into the switching clock and decodes the static gain and trim pins. A 5-bit trim of R2 in 0.25 % steps is set in production by the procedure in `trim/trim.tcl`. A real-number SystemVerilog model (`model/kakvec.sv`) carries the gain, bandwidth and lock-in demodulation for records too long for the transistors, with its parameters taken from block simulations at each corner. The datasheet is `doc/datasheet.md`.
 
 ```
  inp --[S_IN]-- yl -->(-)OTA_L--gl--+                      +--< R2 taps --> outp (1 pF)
@@ -67,7 +67,7 @@ The noise figure is an estimate from `.noise` of the circuit with its switches h
 
 ## Running it
 
-The project needs ngspice 45 with its XSPICE code models and `ivlng.vpi` (d_cosim), Yosys with `read_slang`, Icarus Verilog 13, Magic 8.3 for the core layout (with Netgen and KLayout, which `signoff` calls for LVS and DRC), Tcl 8.6, Python 3, the sky130A PDK under `PDK_ROOT`, and the `signoff` command. `signoff` is the project's sign-off tool. Its last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list in `signoff/pending`.
+The project needs ngspice 45 with its XSPICE code models and `ivlng.vpi` (d_cosim), Yosys with `read_slang`, Icarus Verilog 13, Magic 8.3 for the core layout (with Netgen and KLayout, which `signoff` calls for LVS and DRC), OpenROAD with OpenROAD-flow-scripts (sky130hd platform) and OpenSTA for the logic's flow, Tcl 8.6, Python 3, the sky130A PDK under `PDK_ROOT`, and the `signoff` command. `signoff` is the project's sign-off tool. Its last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list in `signoff/pending`.
 
 | command | what it does |
 |---|---|
@@ -77,10 +77,16 @@ The project needs ngspice 45 with its XSPICE code models and `ivlng.vpi` (d_cosi
 | `make copy-sigma` | runs the M1 to M2 copy at 30 fixed seeds a corner on the schematic core and prints the sigma of each side |
 | `make follower` | runs the X follower error against input common mode at three supplies and temperatures, with no mismatch at every corner and over ten samples at tt, and prints its tables (`FOLLOWER_SAMPLE_CORNERS` adds corners) |
 | `make layout-png` | redraws `doc/kakvec_core_layout.png` from that GDS with KLayout (needs `PYTHON_EXE`) |
-| `make test` | builds the logic, the layout and the reduced extraction, runs the follower table's tcltest cases and then `signoff run` on each configuration in `signoff/` (the CI test command) |
+| `make test` | builds the logic, the layout and the reduced extraction, runs the tcltest cases in `tests/` (follower table, trim procedure, lock-in measurement, flow reports, model, datasheet table) and then `signoff run` on each configuration in `signoff/` (the CI test command) |
+| `make sweep` | runs the model's lock-in magnitude and phase from 10 kHz to 2 MHz at each corner, its parameters from block simulations of the reduced extraction, into `build/sweep/CORNER.txt` (failed frequencies stay in the table and fail the target) |
+| `make trim-codes` | the static gain at every trim code at each corner (`benches/trim_codes.sp`, reduced extraction) |
+| `make plots` | redraws the datasheet's lock-in and trim plots (needs `make sweep` and a signoff run; installs matplotlib from PyPI into a venv under `build/`) |
+| `make datasheet-table DATASHEET_RUN="..."` | rewrites the datasheet's characteristics table from signoff's `spec/table.md` and `spec/values.csv` of a run |
 | `make thresholds` | the one-device threshold table of the design notes |
 
-`.ci/run` installs the Debian packages it uses and runs `make test`. `make demo` prints `i_mv`, `q_mv`, `mag_mv` and `phase_deg` for a 10 mV, 30 degree input (ideal magnitude 400 mV), with the errors against them.
+`.ci/run` installs the Debian packages it uses and runs `make test`. It takes OpenROAD-flow-scripts from `FLOW_HOME`, or from `/opt/orfs/flow` where that is unset. `make demo` prints `i_mv`, `q_mv`, `mag_mv` and `phase_deg` for a 10 mV, 30 degree input (ideal magnitude 400 mV), with the errors against them.
+
+A tester runs the trim as `tclsh trim/trim.tcl readings.txt`, where the file holds the two chopped readings at code 16 as lines of `vin vout` in volts. It prints the code to set, the measured gain and the code needed before clamping, or an error for a garbled reading.
 
 The block benches `ota.sp`, `bias.sp`, `cmfb.sp`, `core.sp`, `chop.sp`, `clkdrv.sp` and `ctrl_cosim.sp` are run by hand with a header that loads the models at a corner; `ctrl_cosim.sp` builds its own Icarus model.
 
@@ -92,7 +98,10 @@ The block benches `ota.sp`, `bias.sp`, `cmfb.sp`, `core.sp`, `chop.sp`, `clkdrv.
 | `layout/` | the core's Magic script, one file for each of its three parts, and the picture's renderer |
 | `tests/faults/` | planted faults, each a patch that a `[[fault]]` entry applies to a copy |
 | `rtl/` | `kakvec_ctrl` and its wrapper for d_cosim (one input vector, two output vectors) |
-| `benches/` | ngspice decks, one for each row and one for each block, and the trim search |
+| `model/` | the real-number model |
+| `benches/` | ngspice decks, one for each row and one for each block, the trim search, the model bench, and the logic testbenches (`benches/logic/`) |
+| `flow/` | the OpenROAD flow script of kakvec_ctrl, its configuration and constraints |
+| `tests/` | tcltest files, their inputs in `tests/cases/`, the model's testbench in `tests/model/` |
 | `trim/` | the tester's trim procedure |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | design notes, design review, design failures |
+| `doc/` | datasheet and its generator and plots, design notes, design review, design failures |
