@@ -10,6 +10,12 @@ set config_views {
 }
 set bench_views {model model logic RTL flow flow}
 
+# The logic's rows sit at tt in the configuration, but no corner bears on them
+set bench_conditions {
+    logic {zero-delay RTL, no corner}
+    flow {routed, slow and fast Liberty views, 5 % derate}
+}
+
 proc fail {message} {
     puts stderr "datasheet_table: $message"
     exit 1
@@ -215,6 +221,15 @@ proc condition {entry found corners} {
     return [join $parts "; "]
 }
 
+proc row_condition {entry found corners} {
+    global bench_conditions
+    set bench [lindex [split [toml_string [dict get $entry figure]] .] 0]
+    if {[dict exists $bench_conditions $bench]} {
+        return [dict get $bench_conditions $bench]
+    }
+    return [condition $entry $found $corners]
+}
+
 proc corner_of {where} {
     regexp {^([^\s,]+)} $where -> corner
     return $corner
@@ -296,7 +311,7 @@ proc table_lines {config table_path values_path run} {
 
         set parameter [expr {$label eq $name ? [string map {_ " " ccii CCII cmfb CMFB} $name] : $label}]
         regsub -all { on the (schematic|layout)} $status "" status
-        lappend lines "| [string map {| \\|} $parameter] | [condition $entry $found $corners] | $low | $typical | $high | $unit | $limit | $status | [view_of $entry $config] | $run |"
+        lappend lines "| [string map {| \\|} $parameter] | [row_condition $entry $found $corners] | $low | $typical | $high | $unit | $limit | $status | [view_of $entry $config] | $run |"
     }
     if {[dict size $values]} {
         fail "$values_path has rows that $table_path does not list: [dict keys $values]"

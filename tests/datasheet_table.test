@@ -52,7 +52,7 @@ test shared-words {two rows with the same words keep signoff's order} -body {
 test not-measured {a row with no values, its view from the bench} -body {
     set text [generate]
     concat [rows $text "model against the transistors"] [rows $text "logic bench"]
-} -result {{| model against the transistors | tt, ss_cold, ff_hot |  | not measured |  | % | at least -1, at most 1 | not measured | model | test run |} {| logic bench | tt |  | not measured |  |  | at most 0 | not measured | RTL | test run |}}
+} -result {{| model against the transistors | tt, ss_cold, ff_hot |  | not measured |  | % | at least -1, at most 1 | not measured | model | test run |} {| logic bench | zero-delay RTL, no corner |  | not measured |  |  | at most 0 | not measured | RTL | test run |}}
 
 test core-view {rows of the core configuration} -body {
     rows [generate] "booster phase margin, core alone"

@@ -35,7 +35,7 @@ div, quad and chop are taken at the counter's wrap. After reset the first clk ed
 
 ## Results
 
-Every figure below is from one whole `signoff run` of each configuration in a clean clone (the CI run of commit d7413bb), at tt, ss_cold (ss, 1.62 V, -20 C) and ff_hot (ff, 1.98 V, 85 C). The whole-macro configuration simulates the core from a reduced form of its Magic extraction (`make pex`: parallel fingers merged, couplings under 1 fF grounded except those to the chopper clocks), and the other blocks from their schematics. signoff's table calls this "on the schematic" because the other blocks are schematics. kakvec_core.toml judges Magic's own netlist. The worst corner is given. Rows that name a frequency run in lock-in mode (chop = 1, 20 kHz, digital correlation of the output over whole chop periods) unless the row says vector mode.
+Every figure below is from one whole `signoff run` of each configuration in a clean clone (the CI run of commit 0be2acd), at tt, ss_cold (ss, 1.62 V, -20 C) and ff_hot (ff, 1.98 V, 85 C). The whole-macro configuration simulates the core from a reduced form of its Magic extraction (`make pex`: parallel fingers merged, couplings under 1 fF grounded except those to the chopper clocks), and the other blocks from their schematics. signoff's table calls this "on the schematic" because the other blocks are schematics. kakvec_core.toml judges Magic's own netlist. The worst corner is given. Rows that name a frequency run in lock-in mode (chop = 1, 20 kHz, digital correlation of the output over whole chop periods) unless the row says vector mode.
 
 | row | limit | figure | bench | worst at | status |
 |---|---|---|---|---|---|
@@ -60,10 +60,19 @@ Every figure below is from one whole `signoff run` of each configuration in a cl
 | vector mode, magnitude error at 78.125 kHz (own row) | within 1 dB | 0.207 dB | vector_78k | ss_cold | met |
 | vector mode, phase error at 78.125 kHz (own row) | within 10 deg | -2.68 deg | vector_78k | ss_cold | met |
 | vector mode, magnitude error at 1.25 MHz (own row, stretch) | within 3 dB | -0.40 dB | vector_1m25 | ss_cold | met |
+| real-number model against the transistors, in-phase output at 78.125 kHz | within 1 % | +0.26 % (-0.002 to +0.26 %) | model | tt | met |
+| model's magnitude error at 250 kHz (own row) | within 1 dB | -0.29 dB | model | ss_cold | met |
+| model's phase error at 78.125 kHz (own row) | within 10 deg | -6.53 deg | model | ss_cold | met |
+| model's magnitude error at 1.25 MHz (own row, stretch) | within 3 dB | -5.55 dB | model | ss_cold | missed |
+| logic testbench against its cycle model | 0 failures | 0 | logic | | met |
+| unknown outputs after reset (Icarus) | 0 | 0 | logic | | met |
+| route violations, stock OpenROAD flow on sky130hd | 0 | 0 | flow | | met |
+| setup slack with a 5 % derate | 0 ns or more | 56.871 ns slow, 59.164 ns fast | flow | slow | met |
+| hold slack with a 5 % derate | 0 ns or more | 0.203 ns slow, 0.114 ns fast | flow | fast | met |
 | core alone, smaller booster margin (`signoff/kakvec_core.toml`, Magic's extraction) | 45 deg | 62.2 deg | core_booster | ff_hot | met |
 | core alone, DRC (KLayout and Magic) and LVS | zero errors, match | zero errors, match | drc, lvs | | met, SIGNOFF PASS |
 
-The noise figure is an estimate from `.noise` of the circuit with its switches held, because ngspice has no periodic noise analysis and its devices are silent in a transient. Every whole-macro figure counts only because its bench counted the clk cycles of every ck period in its windows and found no rejected-step message in its log. Two planted faults are caught: a CMFB pair with its inputs swapped (the CMFB loop bench at tt prints -180 degrees) and a channel track pitch equal to the track width in the layout script (LVS). That CI run took 15.2 minutes of wall time and 93.6 CPU-minutes on 8 cores, against the specification's 30 minutes and our own 90 CPU-minutes (pending row `ci_time`). The M1 to M2 copy mismatch, which the trim removes, is measured outside CI by `make copy-sigma` (1.14 to 1.33 % a side, run before the OTA change). The X follower error against input common mode, supply and temperature is printed by `make follower`, outside CI, and its tables are in the design notes. Over ten samples the gain change across the input range reaches 1.03 % at ss_cold on one sample, which stands in the pending list as `cm_sweep_mismatch`. The locked cm_sweep row, with no mismatch, is met. The real-number model, the logic's bench, reset test and flow, the trim procedure's tests and the datasheet are not built yet. They stand in `signoff/pending` with every unmet row.
+The noise figure is an estimate from `.noise` of the circuit with its switches held, because ngspice has no periodic noise analysis and its devices are silent in a transient. Every whole-macro figure counts only because its bench counted the clk cycles of every ck period in its windows and found no rejected-step message in its log. Four planted faults are caught: a CMFB pair with its inputs swapped (the CMFB loop bench at tt prints -180 degrees), a channel track pitch equal to the track width in the layout script (LVS), Miller capacitors drawn 110 um long instead of 11 um (the model bench at tt takes f0 of 0.36 MHz from the block simulation, and the model's magnitude error at 250 kHz reads -1.92 dB, in a signoff sim of a patched copy), and an equality compare at the logic's counter wrap (152 failures in the logic bench of a patched copy). That CI run took 27.3 minutes of wall time and 150 CPU-minutes on 8 cores, against the specification's 30 minutes and our own 90 CPU-minutes (pending row `ci_time`). The M1 to M2 copy mismatch, which the trim removes, is measured outside CI by `make copy-sigma` (1.14 to 1.33 % a side, run before the OTA change). The X follower error against input common mode, supply and temperature is printed by `make follower`, outside CI, and its tables are in the design notes. Over ten samples the gain change across the input range reaches 1.03 % at ss_cold on one sample, which stands in the pending list as `cm_sweep_mismatch`. The locked cm_sweep row, with no mismatch, is met. The datasheet (`doc/datasheet.md`) takes its characteristics table from the same run.
 
 ## Running it
 

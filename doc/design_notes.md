@@ -153,7 +153,7 @@ The model bench (`benches/model.tcl`, row model_agreement) takes the parameters 
 | tau0, tauz | `benches/ccii_loop.tcl` at gain 40: f0 of the X follower and tau0 - tauz of the whole transfer at 10 kHz |
 | R_out, C_out | differential output impedance a side in the crossed state at code 16, its low-frequency value and its -3 dB point |
 
-It then runs the model at 78.125 kHz (32 chop periods), 250 kHz and 1.25 MHz (2 each), and the transistors in lock-in mode at 78.125 kHz with the chop clock from a source whose edges are the model's. It prints the in-phase output of both against the input's phase and their difference (`inphase_err_pct`), and the model's own magnitude and phase errors, which rows of our own judge. The figures below are from `signoff sim signoff/kakvec.toml model` at each corner, which takes about 2.2 CPU-minutes a corner.
+It then runs the model at 78.125 kHz (32 chop periods), 250 kHz and 1.25 MHz (2 each), and the transistors in lock-in mode at 78.125 kHz with the chop clock from a source whose edges are the model's. It prints the in-phase output of both against the input's phase and their difference (`inphase_err_pct`), and the model's own magnitude and phase errors, which rows of our own judge. The figures below are from `signoff sim signoff/kakvec.toml model` at each corner, and the CI run of 0be2acd printed the same. The bench takes about 2.2 CPU-minutes a corner.
 
 | corner | G16 | tau0 | tauz | R_out | C_out | model I | transistors I | difference |
 |---|---|---|---|---|---|---|---|---|
@@ -161,7 +161,7 @@ It then runs the model at 78.125 kHz (32 chop periods), 250 kHz and 1.25 MHz (2 
 | ss_cold | 40.417 | 118.7 ns | 9.3 ns | 77.9 kOhm | 1.595 pF | 396.64 mV | 396.64 mV | -0.002 % |
 | ff_hot | 40.377 | 100.7 ns | 3.3 ns | 53.3 kOhm | 1.656 pF | 398.12 mV | 397.28 mV | +0.21 % |
 
-The step is 0.2479 % at every corner, since it is a ratio of one resistor unit. The model leaves out the second output pole near 2 MHz, the booster doublet, charge injection and chop residue, the source impedance, noise and offset, and the gains other than 40. Against the transistor rows of the CI run of d7413bb it reads 0.006 to 0.020 dB lower at 250 kHz, 0.06 to 0.08 degrees less phase lag at 78.125 kHz, and 0.20 to 0.39 dB lower at 1.25 MHz. We have not traced the difference at 1.25 MHz.
+The step is 0.2479 % at every corner, since it is a ratio of one resistor unit. The model leaves out the second output pole near 2 MHz, the booster doublet, charge injection and chop residue, the source impedance, noise and offset, and the gains other than 40. Against the transistor rows of the CI run of 0be2acd it reads 0.006 to 0.020 dB lower at 250 kHz, 0.06 to 0.08 degrees less phase lag at 78.125 kHz, and 0.20 to 0.39 dB lower at 1.25 MHz. We have not traced the difference at 1.25 MHz.
 
 `make sweep` runs the model alone from 10 kHz to 2 MHz at each corner, its parameters taken the same way (bench `model_sweep`, a mode of the same script), and writes `build/sweep/CORNER.txt`. A frequency whose model run fails stays in the table as a failed row, and the target then fails. The datasheet's lock-in plot is drawn from these tables.
 

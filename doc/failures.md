@@ -128,3 +128,4 @@ The specification aims CI at 30 minutes. We aim the whole signoff run at 90 CPU-
 - **wrdata files in the project root.** A command bench starts in the project root, so relative output paths landed there. The loop benches run ngspice in $SIGNOFF_DIR.
 - **NaN and an empty window in the lock-in reading.** The tcltest cases of `benches/measure.tcl` found that `read_table` and `read_params` took nan, inf and 0x10 as numbers, and that `check_periods` counted one period in a window of no length. A NaN would have stopped the correlation later with a Tcl error that names no file. Both readers now take only plain finite decimals, and a window whose end is not after its start fails. No printed figure moved, because no run had met either case.
 - **An overflowing trim reading.** The trim procedure's `number` took 1e400, which Tcl turns into Inf and which then gave code 0 with no error. Its tcltest case caught it, and the procedure now takes finite decimal numbers only.
+- **out_of_reach given as text.** The output pole row took its three attempts as sentences in `out_of_reach`, which signoff reads as paths to record files, so the CI run of 01226cd stopped its spec check with a file name too long. The row went back to the pending list without the key, as before.
