@@ -78,6 +78,20 @@ test model-output-pole {the output pole at 250 kHz} -body {
     list [near [dict get $values mag_err_db] -3.0103 1e-3] [near [dict get $values phase_err_deg] -45 1e-2]
 } -result {ok ok}
 
+# Vector mode: the input passes straight and the output chopper at the signal frequency
+# leaves (2/pi) G A cos(phi) in phase and (2/pi) G A sin(phi) in quadrature, with phi = 30.
+# With no output pole each chop edge is a jump that the trapezoid spreads over one 5 ns step,
+# which reads about 0.1 % low here, so the tolerance is 0.2 mV.
+test model-vector-inphase {vector mode, in phase} -body {
+    near [dict get [run_model flat_gain20.txt +fsig=78125 +div=32 +chop=0 +nwin=4] dc_mv] \
+        [expr {2 / acos(-1) * 200 * cos(acos(-1) / 6)}] 0.2
+} -result ok
+
+test model-vector-quadrature {vector mode, in quadrature} -body {
+    near [dict get [run_model flat_gain20.txt +fsig=78125 +div=32 +chop=0 +quad=1 +nwin=4] dc_mv] \
+        [expr {2 / acos(-1) * 200 * sin(acos(-1) / 6)}] 0.2
+} -result ok
+
 test model-partial-periods {a window that holds part of a signal period fails} -body {
     run_model flat_gain20.txt +fsig=79000
 } -returnCodes error -match glob -result {*not a whole number*}

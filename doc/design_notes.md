@@ -165,7 +165,7 @@ The step is 0.2479 % at every corner, since it is a ratio of one resistor unit. 
 
 `make sweep` runs the model alone from 10 kHz to 2 MHz at each corner, its parameters taken the same way (bench `model_sweep`, a mode of the same script), and writes `build/sweep/CORNER.txt`. A frequency whose model run fails stays in the table as a failed row, and the target then fails. The datasheet's lock-in plot is drawn from these tables.
 
-The model's correlation, one-pole update and parameter file reading have tcltest cases in `tests/model.test` (a sine of known amplitude and phase, a step and a ramp through one pole, a flat path at gain 20, an output pole at the signal frequency, a window of part of a signal period, and ten parameter files that must fail), and so do the bench's fits.
+The model's correlation, one-pole update and parameter file reading have tcltest cases in `tests/model.test` (a sine of known amplitude and phase, a step and a ramp through one pole, a flat path at gain 20, an output pole at the signal frequency, vector mode in phase and in quadrature, a window of part of a signal period, and ten parameter files that must fail), and so do the bench's fits.
 
 ## Logic bench and flow
 
