@@ -121,24 +121,28 @@ follower: $(SWEEPS)
 	  tclsh benches/follower_table.tcl $$out/spec/follower || exit 1; \
 	done
 
-# LOCK-IN SWEEP OF THE MODEL
-# The model takes its parameters at each corner from the same block simulations as the model
-# bench, on the extracted core, and runs from 10 kHz to 2 MHz. A corner whose parameters
-# or model runs fail keeps its table, with the failed rows, and fails the target at the end.
-SWEEP_CONFIG := $(BUILD)/sweep/model_sweep.toml
-SWEEP_CORNERS ?= tt ss_cold ff_hot
+# SWEEPS ON THE EXTRACTED CORE
+# The model sweep and the trim codes run on the reduced extraction of the core, as the
+# whole-macro rows do, in a configuration of their own.
+EXTRACTED_SWEEPS := $(BUILD)/sweeps/extracted.toml
 
-$(SWEEP_CONFIG): signoff/kakvec.toml
+$(EXTRACTED_SWEEPS): signoff/kakvec.toml
 	mkdir -p $(@D)
 	{ sed -n '/^include = /p; /^\[library\]/,/^schematic = /p; /^\[\[cell\]\]/,/^extracted = /p' signoff/kakvec.toml; \
 	  echo '[[bench]]'; echo 'name = "model_sweep"'; echo 'command = "tclsh benches/model.tcl sweep"'; \
-	  grep -m1 '^cell = ' signoff/kakvec.toml; } > $@
+	  grep -m1 '^cell = ' signoff/kakvec.toml; \
+	  echo '[[bench]]'; echo 'name = "trim_codes"'; echo 'deck = "benches/trim_codes.sp"'; } > $@
 
-sweep: pex $(SWEEP_CONFIG)
+# The model takes its parameters at each corner from the same block simulations as the model
+# bench and runs from 10 kHz to 2 MHz. A corner whose parameters or model runs fail keeps
+# its table, with the failed rows, and fails the target at the end.
+SWEEP_CORNERS ?= tt ss_cold ff_hot
+
+sweep: pex $(EXTRACTED_SWEEPS)
 	status=0; \
 	for corner in $(SWEEP_CORNERS); do \
 	  out=$(BUILD)/sweep/$$corner; rm -rf $$out; \
-	  signoff sim $(SWEEP_CONFIG) model_sweep --corner $$corner --out $$out > $$out.log 2>&1 || status=1; \
+	  signoff sim $(EXTRACTED_SWEEPS) model_sweep --corner $$corner --out $$out > $$out.log 2>&1 || status=1; \
 	  table=$$out/spec/model_sweep/$$corner/sweep.txt; \
 	  if [ -s $$table ]; then cp $$table $(BUILD)/sweep/$$corner.txt; \
 	  else echo "0 failed no sweep table, see $$out.log" > $(BUILD)/sweep/$$corner.txt; status=1; fi; \
@@ -155,7 +159,6 @@ clean:
 .PHONY: plots trim-codes datasheet-table
 
 VENV := $(BUILD)/venv
-TRIM_CONFIG := $(BUILD)/trim_codes/trim_codes.toml
 TRIM_CORNERS := tt ss_cold ff_hot
 DATASHEET_SPEC ?= $(BUILD)/signoff/kakvec/spec
 DATASHEET_CORE_SPEC ?= $(BUILD)/signoff/kakvec_core/spec
@@ -165,20 +168,14 @@ $(VENV)/installed:
 	$(VENV)/bin/pip install --quiet matplotlib
 	touch $@
 
-# The trim codes run on the reduced extraction of the core, as the whole-macro rows do
-$(TRIM_CONFIG): signoff/kakvec.toml
-	mkdir -p $(@D)
-	{ sed -n '/^include = /p; /^\[library\]/,/^schematic = /p; /^\[\[cell\]\]/,/^extracted = /p' signoff/kakvec.toml; \
-	  echo '[[bench]]'; echo 'name = "trim_codes"'; echo 'deck = "benches/trim_codes.sp"'; } > $@
-
 # One signoff sim a corner, about five CPU-minutes each. The log is kept only when the run
 # succeeds, so a failed corner runs again next time.
 trim-codes: $(foreach corner,$(TRIM_CORNERS),$(BUILD)/trim_codes/$(corner).log)
 
 $(BUILD)/trim_codes/%.log: benches/trim_codes.sp benches/macro.inc benches/selects.inc benches/fixture.inc \
-  $(wildcard ip/*.spice) $(BUILD)/pex/kakvec_core.spice | $(TRIM_CONFIG)
+  $(wildcard ip/*.spice) $(BUILD)/pex/kakvec_core.spice | $(EXTRACTED_SWEEPS)
 	rm -rf $(BUILD)/trim_codes/$* $@
-	signoff sim $(TRIM_CONFIG) trim_codes --corner $* --out $(BUILD)/trim_codes/$* > $@.tmp 2>&1 || { cat $@.tmp; exit 1; }
+	signoff sim $(EXTRACTED_SWEEPS) trim_codes --corner $* --out $(BUILD)/trim_codes/$* > $@.tmp 2>&1 || { cat $@.tmp; exit 1; }
 	mv $@.tmp $@
 
 plots: $(VENV)/installed trim-codes

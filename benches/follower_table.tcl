@@ -2,6 +2,8 @@
 # Follower error table from the run folders of `signoff sim ... follower --at temp=... --at vdd=...`.
 # Usage: tclsh benches/follower_table.tcl FOLDER, where FOLDER holds CORNER_temp_T_vdd_V[_sample_N]/run.log
 
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
 set trim_temp 27.0
 set trim_vdd 1.8
 set trim_cm 90                 ;# common mode of the trim reading, in units of 10 mV
@@ -13,7 +15,7 @@ proc read_run {path} {
     set errors {}
     foreach line [split $text \n] {
         if {[regexp {^follower_err_pct_cm(\d+)\s*=\s*(\S+)\s*$} $line -> cm value]} {
-            if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $value]} {
+            if {![::kakvec::measure::is_number $value]} {
                 error "follower_table: $path: cm $cm reads $value"
             }
             dict set errors $cm $value

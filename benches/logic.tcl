@@ -29,7 +29,7 @@ foreach {top figure} $benches {
     set log [file join $out $top.log]
     file delete $image
 
-    if {[catch {exec iverilog -g2012 -o $image -s $top $source $rtl >& $out/$top.compile.log}]} {
+    if {[catch {exec iverilog -g2012 -I [file dirname $source] -o $image -s $top $source $rtl >& $out/$top.compile.log}]} {
         catch {puts [exec cat $out/$top.compile.log]}
         fail "$top does not compile"
     }

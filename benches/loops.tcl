@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
 namespace eval ::kakvec::loop {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable bench loop
@@ -22,7 +24,7 @@ proc ::kakvec::loop::note {message} {
 }
 
 proc ::kakvec::loop::number {value what} {
-    if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+    if {![::kakvec::measure::is_number $value]} {
         fail "$what is not a number: '$value'"
     }
     return [expr {double($value)}]

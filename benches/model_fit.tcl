@@ -1,4 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] .. trim trim.tcl]
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval ::kakvec::model {
     variable names {gain step_pct tau0_ns tauz_ns rout_kohm cout_pf}
@@ -7,7 +8,7 @@ namespace eval ::kakvec::model {
 }
 
 proc ::kakvec::model::number {value what} {
-    if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+    if {![::kakvec::measure::is_number $value]} {
         error "model: $what is not a number: '$value'"
     }
     return [expr {double($value)}]

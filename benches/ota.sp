@@ -170,7 +170,8 @@ print ntail_margin_mv
 
 * GAIN AT THE ENDS OF THE INPUT RANGE
 * The same four-step offset search as at vdd/2, then the gain at 1 Hz and the
-* output-stage margin. A search that misses the level leaves a gain of 0 dB.
+* output-stage margin. A search that misses the level, or whose meas kept the value of
+* the other end, leaves a gain of 0 dB and a margin of -1000 mV.
 setplot const
 let ends = vector(2)
 let ends[0] = 0.5
@@ -217,8 +218,8 @@ while j < 2
   let sat[1] = abs(ps_vds) - abs(ps_sat)
   let sat[2] = nc_vds - nc_sat
   let sat[3] = nm_vds - nm_sat
-  let sat_end[j] = 1e3 * vecmin(sat)
   let hit[j] = abs(v(out) - $level) lt 0.001
+  let sat_end[j] = hit[j] * 1e3 * vecmin(sat) - (1 - hit[j]) * 1000
   ac lin 1 1 1
   let a0_end[j] = hit[j] * db(v(out))
   setplot const

@@ -299,8 +299,10 @@ it.
      - The switch point sits below the operating band. Larger pairs were tried
        as a supplement and rejected, because at four times the area the CCII
        margin fell to 32 degrees.
-     - ``make follower`` at three corners, three supplies and three
-       temperatures over ten samples (design notes, OTA input crossover)
+     - ``make follower`` with no mismatch at three corners and over ten
+       samples at tt, each at three supplies and three temperatures (design
+       notes, OTA input crossover); ten samples at ss_cold and ff_hot were not
+       run
    * - H2
      - The low window is narrow: the n tail leaves saturation near 0.55 V at
        ss_cold. The error peak stays inside the input range.

@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] .. benches measure.tcl]
+
 namespace eval ::kakvec::flow {
     namespace export *
 
@@ -23,14 +25,14 @@ namespace eval ::kakvec::flow {
     }
 
     # TIMING
-    # An Error or Warning line voids the log. Tcl takes nan as a double and expr then fails
-    # on it with a message of its own, so nan is refused by name. Inf fails the magnitude test.
+    # An Error or Warning line voids the log. INF and NaN are no number, and a slack past
+    # 1e6 ns is one that nothing constrains.
     proc slack {log check} {
         if {[regexp -line {^(Error|Warning):.*$} $log line]} {
             error $line
         }
         if {![regexp -line "^${check}_slack (\\S+)\$" $log -> value]
-            || ![string is double -strict $value] || [string match -nocase *nan* $value]
+            || ![::kakvec::measure::is_number $value]
             || abs($value) > 1e6} {
             error "no finite $check slack"
         }

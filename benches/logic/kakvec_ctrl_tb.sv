@@ -3,34 +3,7 @@
 
 module kakvec_ctrl_tb;
 
-    // PINS
-    logic        clk = 1'b0;
-    logic        rst_n;
-    logic [6:0]  div;
-    logic        chop;
-    logic        quad;
-    logic [1:0]  gain;
-    logic [4:0]  trim;
-    logic        ck;
-    logic        ckin;
-    logic        sync;
-    logic [3:0]  gsel;
-    logic [31:0] tsel;
-
-    kakvec_ctrl dut (
-        .clk   (clk),
-        .rst_n (rst_n),
-        .div   (div),
-        .chop  (chop),
-        .quad  (quad),
-        .gain  (gain),
-        .trim  (trim),
-        .ck    (ck),
-        .ckin  (ckin),
-        .sync  (sync),
-        .gsel  (gsel),
-        .tsel  (tsel)
-    );
+    `include "kakvec_ctrl_dut.svh"
 
     always #50 clk = ~clk;
 
@@ -229,6 +202,19 @@ module kakvec_ctrl_tb;
     endtask
 
     // Applies the settings, lets one period start with them and judges the one after it.
+    // div changed at a count within a period: the running period keeps its length and the
+    // next one has the new k
+    task automatic change_div(input int position, input int value, input int running, input int next);
+        string name;
+        name = $sformatf("div %0d to %0d at count %0d", div, value, position);
+        wait_position(position);
+        div = value;
+        wait_period_end();
+        expect_length({name, ", running period"}, running);
+        wait_period_end();
+        expect_length({name, ", next period"}, next);
+    endtask
+
     task automatic check_setting(input int div_value, input int k, input bit quad_on, input bit chop_on);
         string name;
         name = $sformatf("div %0d quad %0d chop %0d", div_value, quad_on, chop_on);
@@ -297,29 +283,14 @@ module kakvec_ctrl_tb;
 
         // div from 32 to 10 at count 100
         check_setting(32, 32, 1'b0, 1'b1);
-        wait_position(100);
-        div = 7'd10;
-        wait_period_end();
-        expect_length("div 32 to 10 at count 100, running period", 128);
-        wait_period_end();
-        expect_length("div 32 to 10 at count 100, next period", 40);
+        change_div(100, 10, 128, 40);
 
         // div from 10 to 32 at count 5
-        wait_position(5);
-        div = 7'd32;
-        wait_period_end();
-        expect_length("div 10 to 32 at count 5, running period", 40);
-        wait_period_end();
-        expect_length("div 10 to 32 at count 5, next period", 128);
+        change_div(5, 32, 40, 128);
 
         // div changed in the last cycle of a period
         check_setting(6, 6, 1'b0, 1'b0);
-        wait_position(23);
-        div = 7'd9;
-        wait_period_end();
-        expect_length("div 6 to 9 at count 23, running period", 24);
-        wait_period_end();
-        expect_length("div 6 to 9 at count 23, next period", 36);
+        change_div(23, 9, 24, 36);
 
         // div changed twice within a period, only the value at the wrap counts
         check_setting(5, 5, 1'b0, 1'b0);
@@ -334,18 +305,8 @@ module kakvec_ctrl_tb;
 
         // div 127 to 0 and back at count 300
         check_setting(127, 127, 1'b1, 1'b0);
-        wait_position(300);
-        div = 7'd0;
-        wait_period_end();
-        expect_length("div 127 to 0 at count 300, running period", 508);
-        wait_period_end();
-        expect_length("div 127 to 0 at count 300, next period", 8);
-        wait_position(3);
-        div = 7'd127;
-        wait_period_end();
-        expect_length("div 0 to 127 at count 3, running period", 8);
-        wait_period_end();
-        expect_length("div 0 to 127 at count 3, next period", 508);
+        change_div(300, 0, 508, 8);
+        change_div(3, 127, 8, 508);
 
         // quad and chop changed within a period take effect at the wrap
         check_setting(8, 8, 1'b0, 1'b0);

@@ -144,4 +144,4 @@ make datasheet-table DATASHEET_RUN="CI run of commit 0be2acd" \
 
 Each configuration's table must come from a run of that configuration, and the script stops on a missing file or marker, a values line it cannot read, or a table row that gives a figure without values behind it.
 
-`make plots` writes `doc/trim_codes.png` and `doc/lockin_error.png`. matplotlib is not installed on our machines, so the target first makes a venv under `build/venv` and installs matplotlib into it from PyPI. It then runs `make trim-codes`, which writes a configuration of its own under `build/trim_codes` and runs signoff sim of the trim_codes bench at each corner (about five CPU-minutes a corner). The lock-in plot reads the model sweep under `build/sweep` from `make sweep`, and the transistor points from `build/signoff/kakvec/spec` unless DATASHEET_SPEC names another run. A missing input stops the plot, and a model frequency that failed is left out of the curve and listed under the plot.
+`make plots` writes `doc/trim_codes.png` and `doc/lockin_error.png`. matplotlib is not installed on our machines, so the target first makes a venv under `build/venv` and installs matplotlib into it from PyPI. It then runs `make trim-codes`, which runs signoff sim of the trim_codes bench at each corner in `build/sweeps/extracted.toml`, the configuration that the model sweep also uses (about five CPU-minutes a corner). The lock-in plot reads the model sweep under `build/sweep` from `make sweep`, and the transistor points from `build/signoff/kakvec/spec` unless DATASHEET_SPEC names another run. A missing input stops the plot, and a model frequency that failed is left out of the curve and listed under the plot.

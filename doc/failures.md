@@ -109,6 +109,7 @@ The specification aims CI at 30 minutes. We aim the whole signoff run at 90 CPU-
 - **Attempt 2: the trim bench.** The reading at 27 C and 1.8 V is one deck for both temperatures of a sample, so the first run to finish it leaves its log for the other (30 of 60 runs took it so in CI). The untrimmed gain comes from static ratios instead of two more chopped readings, and the decks run at 1 us steps with a tighter reltol. CI took 15.9 minutes and 92 CPU-minutes. A second CI run of the same work with the OTA margin attempts and 320 ns steps at 78.125 kHz took 16.5 minutes and 99.9 CPU-minutes, so the CPU time of one run moves by several percent on this machine.
 - **Attempt 3: shorter runs.** One settling chop period ahead of the lock-in windows, one averaged chop period in the offset and drift benches, a start-up run to 160 us after the ramp, and reltol 5e-4 in the trim decks (each checked against the longer form, see the design notes). CI took 15.2 minutes and 93.6 CPU-minutes. The trim bench was still about 43 of them, and half of its check decks went to eight operating points that each started from scratch with gmin stepping.
 - **Attempt 4: one DC sweep a code.** The trim check reads its static gains from a two-point DC sweep of the input at each code, which needs one operating point from scratch where two separate points needed two. The figures of three samples at tt and 85 C are unchanged to the fifth digit. CI took 16.1 minutes and 96.3 CPU-minutes, inside the spread of the runs before, so the saving does not show against this machine's run-to-run variation. The bench figures were the same as in attempt 3. What is left is mostly the 60 trim runs and the kit's model files, which every ngspice start parses in about 7 s (about 150 starts in a run).
+- **Model bench and OpenROAD flow added.** The model bench takes about 2.2 CPU-minutes a corner and its planted fault one more at tt, and the flow 2.7 CPU-minutes (`/usr/bin/time` of `signoff sim ... flow`). The CI runs of 01226cd, 0be2acd and 37a4fe0 took 23.5, 27.3 and 22.8 minutes and 136, 150 and 119 CPU-minutes, against 93.6 for d7413bb. The new benches account for about 12 CPU-minutes of the rise. We have not traced the rest, and the spread between the three runs of the same benches is 31 CPU-minutes.
 - **Trim readings no longer shared (design review, finding 19).** Every trim run makes its own reading at 27 C and 1.8 V again, which adds 30 chopped decks to a CI run. The CI run of d7413bb, which also carries the OTA change, took 15.2 minutes and 93.6 CPU-minutes, inside the spread of the runs before, so the added decks do not show against this machine's run-to-run variation.
 
 ## Benches
@@ -126,6 +127,8 @@ The specification aims CI at 30 minutes. We aim the whole signoff run at 90 CPU-
 - **OTA offset search missed the level at the new gain.** With 101 to 117 dB of OTA gain, the last 0.1 uV step of ota.sp's search moved the output by about 78 mV, so at ff, -20 C, 1.98 V it stopped 1.6 mV from the level and the bench printed 0 dB at 0.5 V input common mode (crossings run). A fourth step of 2 nV lands within 0.002 mV.
 - **NaN taken as a number.** Tcl's `string is double` accepts NaN, so the first follower table script would have tabled a NaN reading. Its tcltest case for a garbled value caught it, and the script now takes only plain decimal numbers.
 - **wrdata files in the project root.** A command bench starts in the project root, so relative output paths landed there. The loop benches run ngspice in $SIGNOFF_DIR.
-- **NaN and an empty window in the lock-in reading.** The tcltest cases of `benches/measure.tcl` found that `read_table` and `read_params` took nan, inf and 0x10 as numbers, and that `check_periods` counted one period in a window of no length. A NaN would have stopped the correlation later with a Tcl error that names no file. Both readers now take only plain finite decimals, and a window whose end is not after its start fails. No printed figure moved, because no run had met either case.
+- **NaN and an empty window in the lock-in reading.** The tcltest cases of `benches/measure.tcl` found that `read_table` and `read_params` took nan, inf and 0x10 as numbers, and that `check_periods` counted one period in a window of no length. A NaN would have stopped the correlation later with a Tcl error that names no file. Both readers now take only plain finite decimals, and a window whose end is not after its start fails. No printed figure moved, because no run had met either case. The check is now the one procedure `is_number` in `benches/measure.tcl`, which the loop benches, the model bench's fits, the follower table and the flow's report reading call as well. The loop benches and the model fits had still taken 1e400 and 0x10.
 - **An overflowing trim reading.** The trim procedure's `number` took 1e400, which Tcl turns into Inf and which then gave code 0 with no error. Its tcltest case caught it, and the procedure now takes finite decimal numbers only.
 - **out_of_reach given as text.** The output pole row took its three attempts as sentences in `out_of_reach`, which signoff reads as paths to record files, so the CI run of 01226cd stopped its spec check with a file name too long. The row went back to the pending list without the key, as before.
+- **Test inputs dropped by .gitignore.** The OpenSTA logs that tests/flow.test reads were first written as .log files, which the repository ignores, so a clean clone would have lacked them. `git status --ignored` showed it before the first commit, and they are .txt files now.
+- **Vector-mode model test read 0.07 % low.** With no output pole the chopped output jumps at each ck edge, and the trapezoid of the lock-in spreads the jump over one step. At a 5 ns step the in-phase output read 110.19 mV against 110.27 mV, and at 1 ns 110.25 mV, with nothing else changed. The test keeps the 5 ns step and a 0.2 mV tolerance, which still catches a factor of 2 or sin and cos exchanged. The model bench's paths all have an output pole near 100 ns, so their output has no jump.
