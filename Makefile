@@ -64,6 +64,7 @@ test: logic layout pex
 	tclsh tests/follower_table.test
 	tclsh tests/trim.test
 	tclsh tests/measure.test
+	tclsh tests/loops.test
 	tclsh tests/flow.test
 	tclsh tests/model.test
 	tclsh tests/datasheet_table.test

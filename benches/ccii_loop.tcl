@@ -4,9 +4,12 @@ source [file join [file dirname [file normalize [info script]]] loops.tcl]
 namespace path ::kakvec::loop
 namespace upvar ::kakvec::loop amp_cell amp_cell core_cell core_cell comp_cell comp_cell amp_path amp_path sweep sweep
 set ::kakvec::loop::bench ccii_loop
+# At gains 1 and 12 the common-mode loop's first pole falls near 25 mHz, because the 3.9 pF
+# Miller capacitor sees the X node's full common-mode impedance.
+set ::kakvec::loop::sweep "dec 20 1m 1g"
 
 # NETS AND DEVICES
-set gate_net gl                         ;# left M1/M2 gates in kakvec_amp, OTA_L to the core
+set gate_nets {gl gr}                   ;# M1/M2 gates in kakvec_amp, each OTA to the core
 set ota_instance xotal
 set ota_output_devices {xmpc2 xmps2 xmnc2 xmm2}
 set output_nets {zl {g22l g44l} zr {g22r g44r}}   ;# Z nodes and the cascode gates that drive them
@@ -29,8 +32,12 @@ set gain [expr {round($gain)}]
 set netlist [cards [read_text $env(SIGNOFF_NETLIST)]]
 set amp [cards [read_text [file join $::kakvec::loop::root ip $amp_cell.spice]]]
 set core [single_instance $amp $amp_cell $core_cell]
-# Cc and the gain-1 pole stay on the core side, so the loop is broken at the OTA output alone
-set amp [split_net $amp $amp_cell $gate_net [list is_instance_among [list $core_cell $comp_cell]]]
+# Both gates are broken, because R1 and its centre network couple the two loops into a
+# differential and a common-mode loop. Cc and the gain-1 pole stay on the core side, so each
+# loop is broken at the OTA output alone.
+foreach net $gate_nets {
+    set amp [split_net $amp $amp_cell $net [list is_instance_among [list $core_cell $comp_cell]]]
+}
 
 # Z current senses, between the cascodes and the R2 side
 if {$gain == $transfer_gain} {
@@ -59,11 +66,13 @@ lassign $input_nets yl yr
 lassign $sense_nets sl sr
 set control [list "set num_threads=1" "op"]
 lappend control {*}[saturation_lines ota $devices]
-lappend control "let gate_v = v($amp_path.$gate_net)" "print gate_v"
-lappend control {*}[injection_lines $amp_path $gate_net loop.txt [list \
-    "let ota = v($amp_path.$gate_net)/(v($amp_path.$sl) - v($amp_path.$yl))" \
+lassign $gate_nets gl
+lappend control "let gate_v = v($amp_path.$gl)" "print gate_v"
+lappend control {*}[mode_injection_lines $amp_path $gate_nets {1 -1} differential.txt [list \
+    "let ota = v($amp_path.$gl)/(v($amp_path.$sl) - v($amp_path.$yl))" \
     "let ota_gain_db = 20*log10(abs(ota\[0\]))" \
     "print ota_gain_db"]]
+lappend control {*}[mode_injection_lines $amp_path $gate_nets {1 1} common.txt]
 
 # The transfer is split at the R1 sense taps: the X follower from Y to the taps holds the
 # pole f0, and the conveyor from the taps to the current out of the cascodes holds fz.
@@ -84,7 +93,7 @@ if {$gain == $transfer_gain} {
 }
 
 set deck [join [list \
-    "* CCII loop of the left side at gain $gain" \
+    "* CCII loops in antiphase and in phase at gain $gain" \
     [include_line $env(SIGNOFF_HEADER)] \
     [include_line [file join $env(SIGNOFF_DIR) cells_split.spice]] \
     [include_line [file join $env(SIGNOFF_DIR) amp_split.spice]] \
@@ -98,12 +107,15 @@ figure gain $gain %d
 figure ota_margin_mv [smallest $values ota [llength $devices]] %.2f
 figure gate_v [value $values gate_v] %.4f
 figure ota_gain_db [value $values ota_gain_db] %.2f
-set verdict [judge [read_response [file join $env(SIGNOFF_DIR) loop.txt]]]
-report $verdict {pm_deg loop_db loop_sign fu_mhz crossings} "the CCII loop"
+set differential [judge [read_response [file join $env(SIGNOFF_DIR) differential.txt]]]
+report $differential {pm_dm_deg dm_loop_db dm_loop_sign dm_fu_mhz dm_crossings} "the differential CCII loop"
+set common [judge [read_response [file join $env(SIGNOFF_DIR) common.txt]]]
+report $common {pm_cm_deg cm_loop_db cm_loop_sign cm_fu_mhz cm_crossings} "the common-mode CCII loop"
+figure pm_deg [expr {min([dict get $differential margin], [dict get $common margin])}] %.2f
 if {$gain != $transfer_gain} {
     exit 0
 }
-if {[dict exists $verdict why]} {
+if {[dict exists $differential why] || [dict exists $common why]} {
     note "the current transfer is not taken from a loop that does not regulate"
     exit 0
 }

@@ -366,6 +366,59 @@ proc ::kakvec::loop::injection_lines {path net file {voltage {}}} {
         "alter @$current\[acmag\] = 0"]
 }
 
+# Mode of two matched loops split at nets, driven with signs (1 1 in phase, 1 -1 in
+# antiphase). Each injection is projected on the mode: Tv = -sum(s v(driver))/sum(s v(load)),
+# and with s ampere into each driver side, Ti = -(n + sum(s i(v)))/sum(s i(v)) for n nets.
+# The lines in voltage run in the plot of the voltage injection.
+proc ::kakvec::loop::mode_injection_lines {path nets signs file {voltage {}}} {
+    variable sweep
+    if {[llength $nets] != [llength $signs] || [llength $nets] < 2} {
+        fail "a mode needs one sign for each of two or more nets"
+    }
+    set on {}
+    set off {}
+    set driver {}
+    set load {}
+    set current {}
+    set sum {}
+    foreach net $nets sign $signs {
+        if {$sign ni {1 -1}} {
+            fail "mode sign '$sign' is not 1 or -1"
+        }
+        set phase [expr {$sign > 0 ? 0 : 180}]
+        set vsource "v.$path.v${net}_split"
+        set isource "i.$path.i${net}_split"
+        lappend on \
+            "alter @$vsource\[acmag\] = 1" "alter @$vsource\[acphase\] = $phase"
+        lappend current \
+            "alter @$isource\[acmag\] = 1" "alter @$isource\[acphase\] = $phase"
+        lappend off \
+            "alter @$vsource\[acmag\] = 0" "alter @$vsource\[acphase\] = 0" \
+            "alter @$isource\[acmag\] = 0" "alter @$isource\[acphase\] = 0"
+        set term [expr {$sign > 0 ? ($driver eq "" ? "" : " + ") : " - "}]
+        append driver "$term v($path.$net)"
+        append load "$term v($path.${net}_split)"
+        append sum "$term i($vsource)"
+    }
+    return [list \
+        {*}$on \
+        "ac $sweep" \
+        "let tv = -($driver)/($load)" \
+        {*}$voltage \
+        "set voltage_plot = \$curplot" \
+        {*}$off \
+        {*}$current \
+        "ac $sweep" \
+        "let isum = $sum" \
+        "let ti = -([llength $nets] + isum)/isum" \
+        "let tvc = {\$voltage_plot}.tv" \
+        "let t = (tvc*ti - 1)/(tvc + ti + 2)" \
+        "let t_re = real(t)" \
+        "let t_im = imag(t)" \
+        "wrdata $file t_re t_im" \
+        {*}$off]
+}
+
 # Loop data from wrdata
 proc ::kakvec::loop::read_response {path {pairs 1}} {
     set rows {}
