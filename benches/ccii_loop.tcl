@@ -4,8 +4,7 @@ source [file join [file dirname [file normalize [info script]]] loops.tcl]
 namespace path ::kakvec::loop
 namespace upvar ::kakvec::loop amp_cell amp_cell core_cell core_cell comp_cell comp_cell amp_path amp_path sweep sweep
 set ::kakvec::loop::bench ccii_loop
-# At gains 1 and 12 the common-mode loop's first pole falls near 25 mHz, because the 3.9 pF
-# Miller capacitor sees the X node's full common-mode impedance.
+# At gains 1 and 12 the common-mode loop's first pole falls to 25 to 70 mHz.
 set ::kakvec::loop::sweep "dec 20 1m 1g"
 
 # NETS AND DEVICES

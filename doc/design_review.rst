@@ -333,3 +333,24 @@ it.
      - ``make follower`` with no mismatch at ff; the trim bench's
        ``drift_pct`` with no mismatch at each corner and both temperatures
        (design notes); ``gain_trimmed``
+
+Review of the CCII loops
+------------------------
+
+The CCII loop bench was run with both gates broken at once.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - ff_hot, gain 40. The two CCII loops in phase had 37 degrees, which the
+       one-sided break hid.
+     - high
+     - Ccm doubled by a second MIM layer stacked over the first.
+     - ``ccii_loop`` in both modes; row ``ccii_cm_phase_margin``

@@ -66,10 +66,14 @@ Xscrp g2r gsel1b czr vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58
 Xskr czr vssa gr vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ always off
 
 * COMMON-MODE COMPENSATION
-* An RC from the R1 centre to ground makes the X node resistive for the common-mode loop
-* above about 1 MHz, as it is for the differential loop, at no cost to the differential loop.
+* In common mode each X node sees R1/2 + 2 Rcm + 2/(s Ccm), and the differential loop never
+* sees this network. The two parts are equal at 2.3 MHz at gain 40 and 1.5 MHz at gain 20,
+* below the common-mode loop's crossover at both gains, so the X node is mostly resistive
+* where that loop crosses. The second MIM layer is stacked over the first, which doubles Ccm
+* in the same area.
 Xrcm r1mid cmc vssa sky130_fd_pr__res_high_po w=0.69 l=1 $ 0.5 kOhm
 Xccm cmc vssa sky130_fd_pr__cap_mim_m3_1 w=120 l=120 $ 29 pF
+Xccm2 cmc vssa sky130_fd_pr__cap_mim_m3_2 w=120 l=120 $ 29 pF, stacked over Xccm
 
 * GAIN SELECT INVERTERS
 Xig1n gsel1b gsel1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -86,7 +86,7 @@ The project needs ngspice 45 with its XSPICE code models and `ivlng.vpi` (d_cosi
 | `make copy-sigma` | runs the M1 to M2 copy at 30 fixed seeds a corner on the schematic core and prints the sigma of each side |
 | `make follower` | runs the X follower error against input common mode at three supplies and temperatures, with no mismatch at every corner and over ten samples at tt, and prints its tables (`FOLLOWER_SAMPLE_CORNERS` adds corners) |
 | `make layout-png` | redraws `doc/kakvec_core_layout.png` from that GDS with KLayout (needs `PYTHON_EXE`) |
-| `make test` | builds the logic, the layout and the reduced extraction, runs the tcltest cases in `tests/` (follower table, trim procedure, lock-in measurement, flow reports, model, datasheet table) and then `signoff run` on each configuration in `signoff/` (the CI test command) |
+| `make test` | builds the logic, the layout and the reduced extraction, runs the tcltest cases in `tests/` (follower table, trim procedure, lock-in measurement, loop modes, flow reports, model, datasheet table) and then `signoff run` on each configuration in `signoff/` (the CI test command) |
 | `make sweep` | runs the model's lock-in magnitude and phase from 10 kHz to 2 MHz at each corner, its parameters from block simulations of the reduced extraction, into `build/sweep/CORNER.txt` (failed frequencies stay in the table and fail the target) |
 | `make trim-codes` | the static gain at every trim code at each corner (`benches/trim_codes.sp`, reduced extraction) |
 | `make plots` | redraws the datasheet's lock-in and trim plots (needs `make sweep` and a signoff run; installs matplotlib from PyPI into a venv under `build/`) |

@@ -38,7 +38,8 @@ The core is built from small subcircuits: the resistor unit and strings of 3 to 
 - M1 and M2 are 30/1.4 on seven units of source degeneration each. Degeneration cuts the copy pair's mismatch, which the trim removes, and its drift with temperature. W/L 21 keeps the M1 gate near 1.48 V at ff_hot (ccii_loop, CI run of d7413bb), where the OTA output stage needs its p cascodes boosted (see OTA input crossover).
 - A_N regulates each M22 source at the M11 source of the side whose M2 it serves, rather than at a fixed vrefn, so M2's drain follows M1's. A_P senses through a pfet_01v8_lvt follower into an nfet_01v8_lvt pair. Every nfet body is at vssa.
 - The CMFB diode mirrors into M4b at a quarter of its size, so the CMFB steers about 0.9 uA a side.
-- The Miller network is split: 0.25 pF with 140 kOhm always in, 3.9 pF with 19 kOhm switched in at gains 1 and 12, and a common-mode-only 29 pF with 0.5 kOhm on the centre of the R1 string. Above gain 1 Cz hangs on an always-off device, so it never loads the gate node.
+- The Miller network is split: 0.25 pF with 140 kOhm always in, 3.9 pF with 19 kOhm switched in at gains 1 and 12, and a common-mode-only 58 pF with 0.5 kOhm on the centre of the R1 string. Above gain 1 Cz hangs on an always-off device, so it never loads the gate node.
+- R1 couples the two CCII loops into a differential loop, which sees R1/2 at each X node, and a common-mode loop, which sees R1/2 + 2 Rcm + 2/(s Ccm). ccii_loop breaks both gates and drives them in antiphase and in phase, and the locked CCII row takes the worse of the two margins. The common-mode capacitor is two 29 pF MIM layers stacked in the 14,400 um2 that one layer took, so that the two parts of that impedance are equal at 2.3 MHz at gain 40 and 1.5 MHz at gain 20, below the common-mode crossover.
 - R2 has 115 units from cm to the trim section a side, which puts the typical part near code 15 (ten samples at tt need codes 12 to 23).
 
 ## OTA input crossover
@@ -93,6 +94,7 @@ The specification binds the rows in `signoff/kakvec.limits.toml`. We hold the de
 | CCII f0 at gain 40 | 4 MHz or more, with tau0 - tauz under 40 ns | the chop-edge loss 4 f_chop (tau0 - tauz) must move by under 0.05 % over temperature inside the trimmed-gain budget |
 | OTA output at the M1 gate level | 100 mV over vdsat on every output-branch device, 80 dB of OTA gain, every corner | keeps the loop-gain share of the trimmed-gain budget at 0.02 % |
 | X follower error at 0.9 V | within 0.02 % of its 27 C, 1.8 V value over supply and temperature, every sample | the follower share of the trimmed-gain budget |
+| CCII common-mode loop (row ccii_cm_phase_margin) | 45 degrees or more at gains 1, 12, 20 and 40, every corner | the two CCII loops are coupled through R1 and its centre network, and the in-phase loop is printed on its own beside the locked row |
 | whole signoff run | 90 CPU-minutes, no transient over 60,000 time points | a 2-core machine must finish CI inside its 120-minute limit; the specification aims CI at 30 minutes |
 
 ## Layout
