@@ -35,32 +35,33 @@ div, quad and chop are taken at the counter's wrap. After reset the first clk ed
 
 ## Results
 
-Every figure below is from one whole `signoff run` of each configuration in a clean clone (the CI run of commit 0be2acd), at tt, ss_cold (ss, 1.62 V, -20 C) and ff_hot (ff, 1.98 V, 85 C). The whole-macro configuration simulates the core from a reduced form of its Magic extraction (`make pex`: parallel fingers merged, couplings under 1 fF grounded except those to the chopper clocks), and the other blocks from their schematics. signoff's table calls this "on the schematic" because the other blocks are schematics. kakvec_core.toml judges Magic's own netlist. The worst corner is given. Rows that name a frequency run in lock-in mode (chop = 1, 20 kHz, digital correlation of the output over whole chop periods) unless the row says vector mode.
+Every figure below is from one whole `signoff run` of each configuration in a clean clone (the CI run of commit 7cea3c1), at tt, ss_cold (ss, 1.62 V, -20 C) and ff_hot (ff, 1.98 V, 85 C). The whole-macro configuration simulates the core from a reduced form of its Magic extraction (`make pex`: parallel fingers merged, couplings under 1 fF grounded except those to the chopper clocks), and the other blocks from their schematics. signoff's table calls this "on the schematic" because the other blocks are schematics. kakvec_core.toml judges Magic's own netlist. The worst corner is given. Rows that name a frequency run in lock-in mode (chop = 1, 20 kHz, digital correlation of the output over whole chop periods) unless the row says vector mode.
 
 | row | limit | figure | bench | worst at | status |
 |---|---|---|---|---|---|
 | demodulated magnitude error, 250 kHz | within 1 dB | -0.274 dB | top_250k | ss_cold | met |
 | demodulated phase error, 78.125 kHz | within 10 deg | -6.61 deg | top_78k | ss_cold | met |
-| trimmed gain error, 10 samples, -20 C and 85 C | within 0.3 % | +0.210 % (60 values from -0.163 to +0.210 %) | trim | ff_hot, -20 C, sample 6 | met |
-| untrimmed gain error (printed, the trimmed reading scaled by the static gain ratio of the two codes) | none | -1.97 to +1.06 % | trim | | |
-| chopped offset, mean + 3 sigma, 30 samples | 100 uV | 22.8 uV | offset | tt | met |
-| output change over input common mode | 1 % | 0.173 % | cm_sweep | ff_hot | met |
+| trimmed gain error, 10 samples, -20 C and 85 C, at 0.9 V input common mode | within 0.3 % | -0.206 % (60 values from -0.206 to +0.184 %) | trim | ss_cold, -20 C, sample 7 | met |
+| untrimmed gain error (printed, the trimmed reading scaled by the static gain ratio of the two codes) | none | -1.91 to +1.05 % | trim | | |
+| chopped offset, mean + 3 sigma, 30 samples | 100 uV | 22.3 uV | offset | tt | met |
+| output change over input common mode | 1 % | 0.165 % | cm_sweep | ff_hot | met |
 | input-referred noise at 10 kHz (estimate) | 80 nV/rtHz | 70.9 nV/rtHz | noise | ss_cold | met |
 | analog supply current | 180 uA | 169.2 uA | supply | tt | met |
 | magnitude error, 1.25 MHz (stretch) | within 3 dB | -5.16 dB | top_1m25 | ss_cold | missed |
-| offset drift, 10 samples (stretch) | 1 uV/C | -0.039 uV/C | drift | tt | met |
+| offset drift, 10 samples (stretch) | 1 uV/C | -0.057 uV/C | drift | tt | met |
 | whole circuit at 78.125 kHz, tt | within 1 dB | -0.029 dB | top_78k | tt | met |
 | whole circuit at 78.125 kHz, every corner | within 1 dB | -0.035 dB | top_78k | ss_cold | met |
 | start-up after a 10 us ramp | 100 us | 3.3 us | startup | ss_cold | met |
-| CCII loop phase margin, gains 1 to 40 | 45 deg | 57.9 deg | ccii_loop | ff_hot, gain 40 | met |
+| CCII loop phase margin, gains 1 to 40, the worse of the differential and common-mode loops | 45 deg | 51.8 deg | ccii_loop | ff_hot, gain 40 | met |
+| CCII loops in phase, gains 1 to 40 (own row) | 45 deg | 51.8 deg | ccii_loop | ff_hot, gain 40 | met |
 | CMFB loop phase margin | 45 deg | 63.8 deg | cmfb_loop | ff_hot | met |
-| A_N booster phase margin | 45 deg | 73.0 deg | booster_loop | tt | met |
+| A_N booster phase margin | 45 deg | 72.9 deg | booster_loop | tt | met |
 | A_P booster phase margin | 45 deg | 62.4 deg | booster_loop | ff_hot | met |
 | output pole at gain 40 (own row) | 2 MHz | 1.28 MHz | output_pole | ss_cold | missed |
 | vector mode, magnitude error at 78.125 kHz (own row) | within 1 dB | 0.207 dB | vector_78k | ss_cold | met |
-| vector mode, phase error at 78.125 kHz (own row) | within 10 deg | -2.68 deg | vector_78k | ss_cold | met |
+| vector mode, phase error at 78.125 kHz (own row) | within 10 deg | -2.67 deg | vector_78k | ss_cold | met |
 | vector mode, magnitude error at 1.25 MHz (own row, stretch) | within 3 dB | -0.40 dB | vector_1m25 | ss_cold | met |
-| real-number model against the transistors, in-phase output at 78.125 kHz | within 1 % | +0.26 % (-0.002 to +0.26 %) | model | tt | met |
+| real-number model against the transistors, in-phase output at 78.125 kHz | within 1 % | +0.25 % (-0.005 to +0.25 %) | model | tt | met |
 | model's magnitude error at 250 kHz (own row) | within 1 dB | -0.29 dB | model | ss_cold | met |
 | model's phase error at 78.125 kHz (own row) | within 10 deg | -6.53 deg | model | ss_cold | met |
 | model's magnitude error at 1.25 MHz (own row, stretch) | within 3 dB | -5.55 dB | model | ss_cold | missed |
@@ -72,7 +73,7 @@ Every figure below is from one whole `signoff run` of each configuration in a cl
 | core alone, smaller booster margin (`signoff/kakvec_core.toml`, Magic's extraction) | 45 deg | 62.2 deg | core_booster | ff_hot | met |
 | core alone, DRC (KLayout and Magic) and LVS | zero errors, match | zero errors, match | drc, lvs | | met, SIGNOFF PASS |
 
-The noise figure is an estimate from `.noise` of the circuit with its switches held, because ngspice has no periodic noise analysis and its devices are silent in a transient. Every whole-macro figure counts only because its bench counted the clk cycles of every ck period in its windows and found no rejected-step message in its log. The model bench runs the transistors with the chop clock from a source on the model's edges, so it has no logic whose timing it must check. Four planted faults are caught: a CMFB pair with its inputs swapped (the CMFB loop bench at tt prints -180 degrees), a channel track pitch equal to the track width in the layout script (LVS), Miller capacitors drawn 110 um long instead of 11 um (the model bench at tt takes f0 of 0.36 MHz from the block simulation, and the model's magnitude error at 250 kHz reads -1.92 dB, in a signoff sim of a patched copy), and an equality compare at the logic's counter wrap (152 failures in the logic bench of a patched copy). That CI run took 27.3 minutes of wall time and 150 CPU-minutes on 8 cores, and the CI run of 37a4fe0, which adds two model tests and prints the same figures, 22.8 minutes and 119 CPU-minutes, against the specification's 30 minutes and our own 90 CPU-minutes (pending row `ci_time`). The M1 to M2 copy mismatch, which the trim removes, is measured outside CI by `make copy-sigma` (1.14 to 1.33 % a side, run before the OTA change). The X follower error against input common mode, supply and temperature is printed by `make follower`, outside CI, and its tables are in the design notes. Over ten samples the gain change across the input range reaches 1.03 % at ss_cold on one sample, which stands in the pending list as `cm_sweep_mismatch`. The locked cm_sweep row, with no mismatch, is met. The datasheet (`doc/datasheet.md`) takes its characteristics table from the same run.
+The noise figure is an estimate from `.noise` of the circuit with its switches held, because ngspice has no periodic noise analysis and its devices are silent in a transient. Every whole-macro figure counts only because its bench counted the clk cycles of every ck period in its windows and found no rejected-step message in its log. The model bench runs the transistors with the chop clock from a source on the model's edges, so it has no logic whose timing it must check. Four planted faults are caught: a CMFB pair with its inputs swapped (the CMFB loop bench at tt prints -180 degrees), a channel track pitch equal to the track width in the layout script (LVS), Miller capacitors drawn 110 um long instead of 11 um (the model bench at tt takes f0 of 0.36 MHz from the block simulation, and the model's magnitude error at 250 kHz reads -1.92 dB, in a signoff sim of a patched copy), and an equality compare at the logic's counter wrap (152 failures in the logic bench of a patched copy). That CI run took 59.4 minutes of wall time and 318 CPU-minutes on 8 cores, against the specification's 30 minutes and our own 90 CPU-minutes (pending row `ci_time`). The earlier CI runs of 0be2acd and 37a4fe0 took 27.3 and 22.8 minutes and 150 and 119 CPU-minutes, and the model and trim benches of f315315 run no faster than today's on this machine (design failures, CI time). The M1 to M2 copy mismatch, which the trim removes, is measured outside CI by `make copy-sigma` (1.14 to 1.33 % a side, run before the OTA change). The X follower error against input common mode, supply and temperature is printed by `make follower`, outside CI, and its tables are in the design notes. Over ten samples the gain change across the input range reaches 1.07 % at ss_cold on one sample (signoff sim of cm_sweep), which stands in the pending list as `cm_sweep_mismatch`. The locked cm_sweep row, with no mismatch, is met. The datasheet (`doc/datasheet.md`) takes its characteristics table from the same run.
 
 ## Running it
 

@@ -39,7 +39,7 @@ The core is built from small subcircuits: the resistor unit and strings of 3 to 
 - A_N regulates each M22 source at the M11 source of the side whose M2 it serves, rather than at a fixed vrefn, so M2's drain follows M1's. A_P senses through a pfet_01v8_lvt follower into an nfet_01v8_lvt pair. Every nfet body is at vssa.
 - The CMFB diode mirrors into M4b at a quarter of its size, so the CMFB steers about 0.9 uA a side.
 - The Miller network is split: 0.25 pF with 140 kOhm always in, 3.9 pF with 19 kOhm switched in at gains 1 and 12, and a common-mode-only 58 pF with 0.5 kOhm on the centre of the R1 string. Above gain 1 Cz hangs on an always-off device, so it never loads the gate node.
-- R1 couples the two CCII loops into a differential loop, which sees R1/2 at each X node, and a common-mode loop, which sees R1/2 + 2 Rcm + 2/(s Ccm). ccii_loop breaks both gates and drives them in antiphase and in phase, and the locked CCII row takes the worse of the two margins. The common-mode capacitor is two 29 pF MIM layers stacked in the 14,400 um2 that one layer took, so that the two parts of that impedance are equal at 2.3 MHz at gain 40 and 1.5 MHz at gain 20, below the common-mode crossover.
+- R1 couples the two CCII loops into a differential loop, which sees R1/2 at each X node, and a common-mode loop, which sees R1/2 + 2 Rcm + 2/(s Ccm). ccii_loop breaks both gates and drives them in antiphase and in phase, and the locked CCII row takes the worse of the two margins. The common-mode capacitor is two 29 pF MIM layers stacked in the 14,400 um2 that one layer took, so that the two parts of that impedance are equal at 2.3 MHz at gain 40 and 1.5 MHz at gain 20, below the common-mode crossover (3.6 to 5.7 MHz at those gains). Over the four gains and three corners the common-mode margin is 51.8 to 99.8 degrees, least at ff_hot and gain 40, and the differential margin 79.5 to 100.0 degrees (CI run of 7cea3c1).
 - R2 has 115 units from cm to the trim section a side, which puts the typical part near code 15 (ten samples at tt need codes 12 to 23).
 
 ## OTA input crossover
@@ -70,7 +70,7 @@ The M1 gate sits only 0.50 V below vdda at ff, 85 C (operating point of the whol
 
 With no mismatch, the largest drift at 0.9 V over the nine conditions is 0.0017 % at tt, 0.0010 % at ss_cold and 0.0092 % at ff_hot (ff, 85 C, 1.98 V). Before the change ff read -0.107 % there (the same deck and sweep on the previous netlist).
 
-The error peak has moved below the band and grown. We have not isolated why it grew (a sharper handoff at the lower switch point is our guess), and the samples of the two netlists are not the same devices. It is the pairs' offset difference times the handoff's slope, and it is what the gain change across the input range sees with mismatch. The chopped cm_sweep bench over ten samples (signoff sim, reduced extraction) reads 0.29 to 1.03 % at ss_cold and 0.17 to 0.96 % at ff_hot, against 0.09 and 0.17 % with no mismatch (CI run of d7413bb). One sample at ss_cold is over the 1 % of the row, which is the pending row cm_sweep_mismatch.
+The error peak has moved below the band and grown. We have not isolated why it grew (a sharper handoff at the lower switch point is our guess), and the samples of the two netlists are not the same devices. It is the pairs' offset difference times the handoff's slope, and it is what the gain change across the input range sees with mismatch. The chopped cm_sweep bench over ten samples (signoff sim, reduced extraction) reads 0.27 to 1.07 % at ss_cold and 0.15 to 0.94 % at ff_hot, against 0.09 and 0.16 % with no mismatch (CI run of 7cea3c1). These samples are not the devices of the OTA runs above either, because a device added to the common-mode network moves the kit's draws (design failures, CCII common-mode margin). One sample at ss_cold is over the 1 % of the row, which is the pending row cm_sweep_mismatch.
 
 ### Drift from the trim point
 
@@ -155,15 +155,15 @@ The model bench (`benches/model.tcl`, row model_agreement) takes the parameters 
 | tau0, tauz | `benches/ccii_loop.tcl` at gain 40: f0 of the X follower and tau0 - tauz of the whole transfer at 10 kHz |
 | R_out, C_out | differential output impedance a side in the crossed state at code 16, its low-frequency value and its -3 dB point |
 
-It then runs the model at 78.125 kHz (32 chop periods), 250 kHz and 1.25 MHz (2 each), and the transistors in lock-in mode at 78.125 kHz with the chop clock from a source whose edges are the model's. It prints the in-phase output of both against the input's phase and their difference (`inphase_err_pct`), and the model's own magnitude and phase errors, which rows of our own judge. The figures below are from `signoff sim signoff/kakvec.toml model` at each corner, and the CI run of 0be2acd printed the same. The bench takes about 2.2 CPU-minutes a corner.
+It then runs the model at 78.125 kHz (32 chop periods), 250 kHz and 1.25 MHz (2 each), and the transistors in lock-in mode at 78.125 kHz with the chop clock from a source whose edges are the model's. It prints the in-phase output of both against the input's phase and their difference (`inphase_err_pct`), and the model's own magnitude and phase errors, which rows of our own judge. The figures below are from the CI run of 7cea3c1. The bench takes about 2.2 CPU-minutes a corner.
 
 | corner | G16 | tau0 | tauz | R_out | C_out | model I | transistors I | difference |
 |---|---|---|---|---|---|---|---|---|
-| tt | 40.383 | 105.8 ns | 4.3 ns | 61.3 kOhm | 1.674 pF | 397.53 mV | 396.51 mV | +0.26 % |
-| ss_cold | 40.417 | 118.7 ns | 9.3 ns | 77.9 kOhm | 1.595 pF | 396.64 mV | 396.64 mV | -0.002 % |
+| tt | 40.383 | 105.8 ns | 4.3 ns | 61.3 kOhm | 1.674 pF | 397.53 mV | 396.52 mV | +0.25 % |
+| ss_cold | 40.417 | 118.7 ns | 9.3 ns | 77.9 kOhm | 1.595 pF | 396.64 mV | 396.66 mV | -0.005 % |
 | ff_hot | 40.377 | 100.7 ns | 3.3 ns | 53.3 kOhm | 1.656 pF | 398.12 mV | 397.28 mV | +0.21 % |
 
-The step is 0.2479 % at every corner, since it is a ratio of one resistor unit. The model leaves out the second output pole near 2 MHz, the booster doublet, charge injection and chop residue, the source impedance, noise and offset, and the gains other than 40. Against the transistor rows of the CI run of 0be2acd it reads 0.006 to 0.020 dB lower at 250 kHz, 0.06 to 0.08 degrees less phase lag at 78.125 kHz, and 0.20 to 0.39 dB lower at 1.25 MHz. We have not traced the difference at 1.25 MHz.
+The step is 0.2479 % at every corner, since it is a ratio of one resistor unit. The model leaves out the second output pole near 2 MHz, the booster doublet, charge injection and chop residue, the source impedance, noise and offset, and the gains other than 40. Against the transistor rows of the same run it reads 0.006 to 0.020 dB lower at 250 kHz, 0.06 to 0.08 degrees less phase lag at 78.125 kHz, and 0.20 to 0.39 dB lower at 1.25 MHz. We have not traced the difference at 1.25 MHz.
 
 `make sweep` runs the model alone from 10 kHz to 2 MHz at each corner, its parameters taken the same way (bench `model_sweep`, a mode of the same script), and writes `build/sweep/CORNER.txt`. A frequency whose model run fails stays in the table as a failed row, and the target then fails. The datasheet's lock-in plot is drawn from these tables.
 

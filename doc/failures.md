@@ -113,6 +113,7 @@ The specification aims CI at 30 minutes. We aim the whole signoff run at 90 CPU-
 - **Attempt 3: shorter runs.** One settling chop period ahead of the lock-in windows, one averaged chop period in the offset and drift benches, a start-up run to 160 us after the ramp, and reltol 5e-4 in the trim decks (each checked against the longer form, see the design notes). CI took 15.2 minutes and 93.6 CPU-minutes. The trim bench was still about 43 of them, and half of its check decks went to eight operating points that each started from scratch with gmin stepping.
 - **Attempt 4: one DC sweep a code.** The trim check reads its static gains from a two-point DC sweep of the input at each code, which needs one operating point from scratch where two separate points needed two. The figures of three samples at tt and 85 C are unchanged to the fifth digit. CI took 16.1 minutes and 96.3 CPU-minutes, inside the spread of the runs before, so the saving does not show against this machine's run-to-run variation. The bench figures were the same as in attempt 3. What is left is mostly the 60 trim runs and the kit's model files, which every ngspice start parses in about 7 s (about 150 starts in a run).
 - **Model bench and OpenROAD flow added.** The model bench takes about 2.2 CPU-minutes a corner and its planted fault one more at tt, and the flow 2.7 CPU-minutes (`/usr/bin/time` of `signoff sim ... flow`). The CI runs of 01226cd, 0be2acd and 37a4fe0 took 23.5, 27.3 and 22.8 minutes and 136, 150 and 119 CPU-minutes, against 93.6 for d7413bb. The new benches account for about 12 CPU-minutes of the rise. We have not traced the rest, and the spread between the three runs of the same benches is 31 CPU-minutes.
+- **CI run of 7cea3c1.** 59.4 minutes and 318 CPU-minutes, with the trim bench at about 150 s a run (151 CPU-minutes for its 60 runs) and the model bench at about 390 s a corner. The change in that commit is not the cause. Run alone at tt, the model bench took 400 s on the netlist and benches of f315315 and 397 s on those of 7cea3c1, and the trim bench took 200 and 207 CPU-seconds for two samples at tt and 85 C, side by side. top_250k at tt took 157 s alone, against the 132 s recorded with the reduced extraction (see Layout). We have not traced why the same benches run slower here than in the earlier CI runs. At 318 CPU-minutes a 2-core machine would need about 160 minutes, over CI's 120.
 - **Trim readings no longer shared (design review, finding 19).** Every trim run makes its own reading at 27 C and 1.8 V again, which adds 30 chopped decks to a CI run. The CI run of d7413bb, which also carries the OTA change, took 15.2 minutes and 93.6 CPU-minutes, inside the spread of the runs before, so the added decks do not show against this machine's run-to-run variation.
 
 ## Benches
