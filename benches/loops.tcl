@@ -339,41 +339,16 @@ proc ::kakvec::loop::value {values key} {
 }
 
 # DOUBLE INJECTION
-# Middlebrook's voltage and current injection at a split net: Tv = -v(driver)/v(load),
-# Ti = i(into driver)/i(into load) = -(1 + i(v))/i(v), T = (Tv Ti - 1)/(Tv + Ti + 2),
-# written as real and imaginary parts against frequency. The lines in voltage run in the
-# plot of the voltage injection.
-proc ::kakvec::loop::injection_lines {path net file {voltage {}}} {
-    variable sweep
-    set node "$path.$net"
-    set source "v.$path.v${net}_split"
-    set current "i.$path.i${net}_split"
-    return [list \
-        "alter @$source\[acmag\] = 1" \
-        "ac $sweep" \
-        "let tv = -v($node)/v(${node}_split)" \
-        {*}$voltage \
-        "set voltage_plot = \$curplot" \
-        "alter @$source\[acmag\] = 0" \
-        "alter @$current\[acmag\] = 1" \
-        "ac $sweep" \
-        "let ti = -(1 + i($source))/i($source)" \
-        "let tvc = {\$voltage_plot}.tv" \
-        "let t = (tvc*ti - 1)/(tvc + ti + 2)" \
-        "let t_re = real(t)" \
-        "let t_im = imag(t)" \
-        "wrdata $file t_re t_im" \
-        "alter @$current\[acmag\] = 0"]
-}
-
-# Mode of two matched loops split at nets, driven with signs (1 1 in phase, 1 -1 in
-# antiphase). Each injection is projected on the mode: Tv = -sum(s v(driver))/sum(s v(load)),
-# and with s ampere into each driver side, Ti = -(n + sum(s i(v)))/sum(s i(v)) for n nets.
-# The lines in voltage run in the plot of the voltage injection.
+# Middlebrook's voltage and current injection at split nets, T = (Tv Ti - 1)/(Tv + Ti + 2),
+# written as real and imaginary parts against frequency. Matched loops split at several nets
+# are driven together with signs (1 1 in phase, 1 -1 in antiphase), and each injection is
+# projected on that mode: Tv = -sum(s v(driver))/sum(s v(load)), and with s ampere into each
+# driver side, Ti = -(n + sum(s i(v)))/sum(s i(v)) for n nets. One net with sign 1 is the
+# plain loop. The lines in voltage run in the plot of the voltage injection.
 proc ::kakvec::loop::mode_injection_lines {path nets signs file {voltage {}}} {
     variable sweep
-    if {[llength $nets] != [llength $signs] || [llength $nets] < 2} {
-        fail "a mode needs one sign for each of two or more nets"
+    if {[llength $nets] != [llength $signs] || [llength $nets] < 1} {
+        fail "a mode needs one sign for each of one or more nets"
     }
     set on {}
     set off {}
@@ -417,6 +392,10 @@ proc ::kakvec::loop::mode_injection_lines {path nets signs file {voltage {}}} {
         "let t_im = imag(t)" \
         "wrdata $file t_re t_im" \
         {*}$off]
+}
+
+proc ::kakvec::loop::injection_lines {path net file {voltage {}}} {
+    return [mode_injection_lines $path [list $net] {1} $file $voltage]
 }
 
 # Loop data from wrdata

@@ -47,6 +47,29 @@ proc expected {frequency mode} {
     return [list [expr {$scale * $re / $denominator}] [expr {-$scale * $im / $denominator}]]
 }
 
+# One side broken with the other loop closed: the closed right loop loads xr with
+# gm ga Zdrive, and the left sense node sees its own RC beside rc into that.
+proc complex_divide {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set d [expr {$br * $br + $bi * $bi}]
+    return [list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]]
+}
+
+proc expected_one_sided {frequency} {
+    global gm ga rdrive cdrive rsense csense rc
+    set omega [expr {2 * acos(-1) * $frequency}]
+    set zdrive [complex_divide [list $rdrive 0] [list 1.0 [expr {$omega * $rdrive * $cdrive}]]]
+    lassign $zdrive zr zi
+    set ysense [list [expr {1.0 / $rsense}] [expr {$omega * $csense}]]
+    lassign $ysense yr yi
+    set yright [list [expr {$yr + $gm * $ga * $zr}] [expr {$yi + $gm * $ga * $zi}]]
+    lassign [complex_divide {1 0} $yright] wr wi
+    lassign [complex_divide {1 0} [list [expr {$rc + $wr}] $wi]] cr ci
+    lassign [complex_divide {1 0} [list [expr {$yr + $cr}] [expr {$yi + $ci}]]] xr xi
+    return [list [expr {$gm * $ga * ($zr * $xr - $zi * $xi)}] [expr {$gm * $ga * ($zr * $xi + $zi * $xr)}]]
+}
+
 proc expected_margin {mode} {
     set low 1.0
     set high 1e9
@@ -63,10 +86,10 @@ proc expected_margin {mode} {
     return [expr {180.0 + atan2($im, $re) * 180.0 / acos(-1)}]
 }
 
-proc run_mode {signs file} {
+proc run_mode {signs file {nets {gl gr}}} {
     global cases work
     set cards [cards [read_text [file join $cases pair.spice]]]
-    foreach net {gl gr} {
+    foreach net $nets {
         set cards [split_net $cards pair $net ::load_side]
     }
     write_text [file join $work pair_split.spice] [join $cards \n]\n
@@ -74,7 +97,7 @@ proc run_mode {signs file} {
         [include_line [file join $work pair_split.spice]] \
         "xamp pair" \
         ".control" "set num_threads=1" "op" \
-        {*}[mode_injection_lines xamp {gl gr} $signs $file] \
+        {*}[mode_injection_lines xamp $nets $signs $file] \
         ".endc" ".end"] \n]
     run mode_test $deck
     return [read_response [file join $work $file]]
@@ -84,7 +107,11 @@ proc worst_error {rows mode} {
     set worst 0.0
     foreach row $rows {
         lassign $row frequency re im
-        lassign [expected $frequency $mode] goal_re goal_im
+        if {$mode eq "one-sided"} {
+            lassign [expected_one_sided $frequency] goal_re goal_im
+        } else {
+            lassign [expected $frequency $mode] goal_re goal_im
+        }
         set error [expr {hypot($re - $goal_re, $im - $goal_im) / hypot($goal_re, $goal_im)}]
         set worst [expr {max($worst, $error)}]
     }
@@ -117,10 +144,19 @@ test margin-values {the two modes of the pair are far apart} -body {
     list [format %.0f [expected_margin differential]] [format %.0f [expected_margin common]]
 } -result {20 2}
 
+test one-sided {the plain loop, one gate broken with the other loop closed} -body {
+    set error [worst_error [run_mode {1} one_sided.txt gl] one-sided]
+    expr {$error < 1e-3 ? "ok" : "off by $error"}
+} -result ok
+
+test one-sided-lines {the plain injection is the one-net mode} -body {
+    expr {[injection_lines xamp gl loop.txt] eq [mode_injection_lines xamp gl 1 loop.txt]}
+} -result 1
+
 # BAD INPUT
-test one-net {a mode needs two nets} -body {
-    mode_injection_lines xamp {gl} {1} common.txt
-} -returnCodes error -match glob -result {*two or more nets*}
+test no-net {a mode needs a net} -body {
+    mode_injection_lines xamp {} {} common.txt
+} -returnCodes error -match glob -result {*one or more nets*}
 
 test sign-count {a sign for each net} -body {
     mode_injection_lines xamp {gl gr} {1} common.txt

@@ -73,7 +73,7 @@ Every figure below is from one whole `signoff run` of each configuration in a cl
 | core alone, smaller booster margin (`signoff/kakvec_core.toml`, Magic's extraction) | 45 deg | 62.2 deg | core_booster | ff_hot | met |
 | core alone, DRC (KLayout and Magic) and LVS | zero errors, match | zero errors, match | drc, lvs | | met, SIGNOFF PASS |
 
-The noise figure is an estimate from `.noise` of the circuit with its switches held, because ngspice has no periodic noise analysis and its devices are silent in a transient. Every whole-macro figure counts only because its bench counted the clk cycles of every ck period in its windows and found no rejected-step message in its log. The model bench runs the transistors with the chop clock from a source on the model's edges, so it has no logic whose timing it must check. Four planted faults are caught: a CMFB pair with its inputs swapped (the CMFB loop bench at tt prints -180 degrees), a channel track pitch equal to the track width in the layout script (LVS), Miller capacitors drawn 110 um long instead of 11 um (the model bench at tt takes f0 of 0.36 MHz from the block simulation, and the model's magnitude error at 250 kHz reads -1.92 dB, in a signoff sim of a patched copy), and an equality compare at the logic's counter wrap (152 failures in the logic bench of a patched copy). That CI run took 59.4 minutes of wall time and 318 CPU-minutes on 8 cores, against the specification's 30 minutes and our own 90 CPU-minutes (pending row `ci_time`). The earlier CI runs of 0be2acd and 37a4fe0 took 27.3 and 22.8 minutes and 150 and 119 CPU-minutes, and the model and trim benches of f315315 run no faster than today's on this machine (design failures, CI time). The M1 to M2 copy mismatch, which the trim removes, is measured outside CI by `make copy-sigma` (1.14 to 1.33 % a side, run before the OTA change). The X follower error against input common mode, supply and temperature is printed by `make follower`, outside CI, and its tables are in the design notes. Over ten samples the gain change across the input range reaches 1.07 % at ss_cold on one sample (signoff sim of cm_sweep), which stands in the pending list as `cm_sweep_mismatch`. The locked cm_sweep row, with no mismatch, is met. The datasheet (`doc/datasheet.md`) takes its characteristics table from the same run.
+The noise figure is an estimate from `.noise` of the circuit with its switches held, because ngspice has no periodic noise analysis and its devices are silent in a transient. Every whole-macro figure counts only because its bench counted the clk cycles of every ck period in its windows and found no rejected-step message in its log. The model bench runs the transistors with the chop clock from a source on the model's edges, so it has no logic whose timing it must check. Four planted faults are caught: a CMFB pair with its inputs swapped (the CMFB loop bench at tt prints -180 degrees), a channel track pitch equal to the track width in the layout script (LVS), Miller capacitors drawn 110 um long instead of 11 um (the model bench at tt takes f0 of 0.36 MHz from the block simulation, and the model's magnitude error at 250 kHz reads -1.92 dB, in a signoff sim of a patched copy), and an equality compare at the logic's counter wrap (152 failures in the logic bench of a patched copy). That CI run took 59.4 minutes of wall time and 318 CPU-minutes on 8 cores, against the specification's 30 minutes and our own 90 CPU-minutes (pending row `ci_time`). The earlier CI runs of 0be2acd and 37a4fe0 took 27.3 and 22.8 minutes and 150 and 119 CPU-minutes, and the model and trim benches of f315315 run no faster than today's on this machine (design failures, CI time). The M1 to M2 copy mismatch, which the trim removes, is measured outside CI by `make copy-sigma` (1.14 to 1.33 % a side, run before the OTA change). The X follower error against input common mode, supply and temperature is printed by `make follower`, outside CI, and its tables are in the design notes. Over ten samples the gain change across the input range reaches 1.07 % at ss_cold on one sample (signoff sim of cm_sweep on the reduced extraction), which stands in the pending list as `cm_sweep_mismatch`. The locked cm_sweep row, with no mismatch, is met. The datasheet (`doc/datasheet.md`) takes its characteristics table from the same run.
 
 ## Running it
 

@@ -155,7 +155,7 @@ The model bench (`benches/model.tcl`, row model_agreement) takes the parameters 
 | tau0, tauz | `benches/ccii_loop.tcl` at gain 40: f0 of the X follower and tau0 - tauz of the whole transfer at 10 kHz |
 | R_out, C_out | differential output impedance a side in the crossed state at code 16, its low-frequency value and its -3 dB point |
 
-It then runs the model at 78.125 kHz (32 chop periods), 250 kHz and 1.25 MHz (2 each), and the transistors in lock-in mode at 78.125 kHz with the chop clock from a source whose edges are the model's. It prints the in-phase output of both against the input's phase and their difference (`inphase_err_pct`), and the model's own magnitude and phase errors, which rows of our own judge. The figures below are from the CI run of 7cea3c1. The bench takes about 2.2 CPU-minutes a corner.
+It then runs the model at 78.125 kHz (32 chop periods), 250 kHz and 1.25 MHz (2 each), and the transistors in lock-in mode at 78.125 kHz with the chop clock from a source whose edges are the model's. It prints the in-phase output of both against the input's phase and their difference (`inphase_err_pct`), and the model's own magnitude and phase errors, which rows of our own judge. The figures below are from the CI run of 7cea3c1. Run alone at tt, the bench took 400 s on this machine (design failures, CI time).
 
 | corner | G16 | tau0 | tauz | R_out | C_out | model I | transistors I | difference |
 |---|---|---|---|---|---|---|---|---|

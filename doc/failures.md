@@ -65,8 +65,8 @@ The figures here are from `benches/follower.sp` (static differential gain of the
 - **A larger Rc on one shared Miller capacitor** made gain 1 unstable at ss_cold and ff_hot (-28 and -4 degrees), because the gate node turns resistive. The gain-1 capacitor has its own 19 kOhm Rc.
 - **Gain 12 common mode at ss_cold** had 40.4 degrees without the switched capacitor, which is now in at gain 12 as well.
 - **A 5 to 20 pF centre network** left the common-mode margin at 31 to 38 degrees, with its zero near 1 MHz. 29 pF with the 140 kOhm Rc on the 0.5 pF Cc brings it above 45.
-- **CCII common-mode margin 37 degrees at ff_hot, gain 40.** ccii_loop broke the left gate alone, so the right CCII held its own X node, the left X node saw R1 as a plain resistor, and the one-sided margin (57.86 degrees there) mixed the two modes. The 29 pF of the entry above had been judged on that break. With both gates broken and driven in phase, the common-mode loop read 36.98 degrees at ff_hot, gain 40 (crossover 5.0 MHz), 43.84 at ff_hot, gain 20, 44.07 at tt, gain 40 and 44.77 at ss_cold, gain 40, while the differential loop kept 79.5 degrees or more (signoff sim of ccii_loop at every gain and corner). In common mode each X node sees R1/2 + 2 Rcm + 2/(s Ccm). At gain 40 (R1 of 2.7 kOhm) the two parts were equal near 4.7 MHz, where that loop crosses, so it had some 45 degrees less phase than the differential loop.
-- **Common-mode margin, attempt 1 (rejected): Rcm tripled.** Three 0.5 kOhm pieces in series with Ccm at 29 pF gave 39.18 degrees at ff_hot, gain 40 and 32.28 at gain 20, because the crossover rose to 8.4 and 9.6 MHz, into the gate and booster poles (signoff sim of ccii_loop).
+- **CCII common-mode margin 37 degrees at ff_hot, gain 40.** ccii_loop broke the left gate alone, so the right CCII held its own X node, the left X node saw R1 as a plain resistor, and the one-sided margin (57.86 degrees there) mixed the two modes. The entry above does not record how its 29 pF margin was taken. With both gates broken and driven in phase, the common-mode loop read 36.98 degrees at ff_hot, gain 40 (crossover 5.0 MHz), 43.84 at ff_hot, gain 20, 44.07 at tt, gain 40 and 44.77 at ss_cold, gain 40, while the differential loop kept 79.5 degrees or more (signoff sim of ccii_loop at every gain and corner). In common mode each X node sees R1/2 + 2 Rcm + 2/(s Ccm). At gain 40 (R1 of 2.7 kOhm) the two parts were equal near 4.7 MHz, where that loop crosses, so it had some 45 degrees less phase than the differential loop.
+- **Common-mode margin, attempt 1 (rejected): Rcm tripled.** Three 0.5 kOhm pieces in series with Ccm at 29 pF gave 39.18 degrees at ff_hot, gain 40 and 32.28 at gain 20, with the crossover up at 8.4 and 9.6 MHz (signoff sim of ccii_loop). Which poles take the phase there was not isolated.
 - **Common-mode margin, attempt 2 (kept): Ccm doubled.** A second MIM layer (cap_mim_m3_2, 120 by 120 um) stacked over the first takes Ccm to 58 pF in the same area. With nothing else changed, the common-mode margin went from 36.98 to 51.82 degrees at ff_hot, gain 40 and from 43.84 to 55.35 at gain 20, and read 57.7 degrees or more at tt and ss_cold at those gains and 62.0 degrees or more at gains 1 and 12 (signoff sim of ccii_loop at every gain and corner). The differential margins, f0 and tau0 - tauz did not move. cm_sweep over the same ten samples, with the new capacitor at 1 by 1 um against 120 by 120 um so that every other device keeps its draw, read 0.275 to 1.067 % and 0.274 to 1.067 % at ss_cold, and 0.163 to 0.935 % and 0.153 to 0.941 % at ff_hot (signoff sim). The added device shifts the kit's mismatch draws of every later device, so the ten samples of cm_sweep_mismatch are other draws than before (0.29 to 1.03 % at ss_cold).
 - **Supply figure counted the bench current.** The 5 uA ibias came from the vdda source, so the supply bench read 5 uA above the pin's own current. The bench current now has its own source.
 
@@ -128,7 +128,7 @@ The specification aims CI at 30 minutes. We aim the whole signoff run at 90 CPU-
 - **A_P margin overstated by a hand copy.** booster_loop.sp copied one side of the core with stale sizes and gave 68.5 degrees at tt and 66.8 at ff_hot. Broken in the core that signoff hands the bench, the same cells give 66.6 and 64.6. The loop benches now split the loop's net in the handed netlist (finding 13).
 - **CCII f0 misread.** The old ccii_loop printed the unity-gain frequency of the left loop, broken alone, as f0 (3.2 MHz on the first core). The CCII current transfer gives f0 of 1.5 MHz and tau0 - tauz of 99 ns on the first core, and 2.0 MHz and 76 ns at tt on the second. ccii_loop now prints both from the transfer.
 - **DC loop gain read at 10 Hz.** At gain 1 that understated the loop gain by 14.7 dB. The loop sweeps now start at 0.1 Hz and check that the phase there lies near the real axis before the sign is read.
-- **Common-mode CCII loop off the axis at 0.1 Hz.** With both gates broken and driven in phase, ccii_loop stopped at gains 1 and 12 with a loop phase of -55 to -77 degrees at 0.1 Hz. The phase puts the common-mode loop's first pole at 25 to 70 mHz there, since in common mode the X node has no resistive path to ground at low frequency. The ccii_loop sweep starts at 1 mHz.
+- **Common-mode CCII loop off the axis at 0.1 Hz.** With both gates broken and driven in phase, ccii_loop stopped at gains 1 and 12 with a loop phase of -55 to -77 degrees at 0.1 Hz. The phase puts the common-mode loop's first pole at 25 to 70 mHz there. Our reading is that in common mode the X node has no resistive path to ground at low frequency, which no run has isolated. The ccii_loop sweep starts at 1 mHz.
 - **OTA offset search missed the level at the new gain.** With 101 to 117 dB of OTA gain, the last 0.1 uV step of ota.sp's search moved the output by about 78 mV, so at ff, -20 C, 1.98 V it stopped 1.6 mV from the level and the bench printed 0 dB at 0.5 V input common mode (crossings run). A fourth step of 2 nV lands within 0.002 mV.
 - **NaN taken as a number.** Tcl's `string is double` accepts NaN, so the first follower table script would have tabled a NaN reading. Its tcltest case for a garbled value caught it, and the script now takes only plain decimal numbers.
 - **wrdata files in the project root.** A command bench starts in the project root, so relative output paths landed there. The loop benches run ngspice in $SIGNOFF_DIR.
